@@ -1,0 +1,34 @@
+* DEFAULTS
+* Every bench powers up from 0 V, because the channel has no well-defined DC operating point
+* (its switched-capacitor nodes float) and ngspice's fallback leaves latches undecided.
+* CLK rises first at t0, after RST_N is released at trst, so the edge at t0 begins tick 0.
+.param vdd=3.3 vddl=1.2 tramp=2u
+.param tclk=250n t0=3.125u trst=3.1u ttest=50n testhigh=0
+.param cstp=5p cstn=5p
+
+* SUPPLIES
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+VDDL vddl 0 pwl(0 0 {tramp} {vddl})
+VSENSE vsense_src 0 pwl(0 0 {tramp} 1.5)
+RSENSE vsense_src vsense 10
+CSENSE vsense 0 100n
+
+* LOGIC INPUTS
+VCLK clk_src 0 pulse(0 {vddl} {t0} 1n 1n {tclk/2-1n} {tclk})
+RCLK clk_src clk 50
+VRST rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddl})
+RRST rst_src rst_n 50
+VTEST test_src 0 pwl(0 0 {ttest} 0 {ttest+1n} {vddl*testhigh})
+RTEST test_src test 50
+
+* CHANNEL
+XCHIP vdd 0 vddl vsense clk rst_n test rot stp stn outp outn erips
+.include ../circuits/erips.sp
+
+* SENSOR
+XSENSOR rot stp stn dcap 0 sensor cstp={cstp} cstn={cstn}
+.include sensor.sp
+
+* OUTPUT LOADS
+COUTP outp 0 5p
+COUTN outn 0 5p

@@ -1,0 +1,191 @@
+switch driver edge gaps, drive settling and supply current
+.param vdd=3.3 vddl=1.2
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+VSEN vsense_source 0 1.5
+RSEN vsense_source vsense 10
+CSEN vsense 0 100n
+VCM vcm 0 {0.37*vdd}
+
+* CLOCK, RESET AND TEST
+* TEST is high from the start, so frame 0 senses, frames 1 to 8 step +50 fF and frame 9 -50 fF.
+VCLK clk_source 0 PULSE(0 {vddl} 0 1n 1n 124n 250n)
+RCLK clk_source clk 50
+VRST rst_source 0 PWL(0 0 300n 0 301n {vddl})
+RRST rst_source rst_n 50
+VTEST test_source 0 PWL(0 0 1n {vddl})
+RTEST test_source test 50
+
+* SEQUENCER
+.include $ROOT/circuits/sequencer.sp
+XSEQ clk rst_n test rs sn2 sense_en test_en test_pol vddl 0 sequencer
+XCWRS rs 0 cparasitic c=20f
+XCWSN2 sn2 0 cparasitic c=20f
+XCWSEN sense_en 0 cparasitic c=20f
+XCWTEN test_en 0 cparasitic c=20f
+XCWPOL test_pol 0 cparasitic c=20f
+
+* DRIVER
+XDUT vdd 0 vddl vsense clk rs sn2 sense_en test_en test_pol rsi rsib rso rsob xc xcb az azb trk trkb
++ cm1 cm1b cm2 cm2b rot ref tstp tstn switch_driver
+
+* GATE LOADS
+XGRSI vcm rsi vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGRSIB vcm rsib vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGRSO vcm rso vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGRSOB vcm rsob vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGXC vcm xc vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGXCB vcm xcb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGAZ vcm az vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGAZB vcm azb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGTRK vcm trk vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+XGTRKB vcm trkb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
+* Two OTAs share each CMFB clock.
+XGCM1 vcm cm1 vcm 0 sg13_hv_nmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
+XGCM1B vcm cm1b vcm vdd sg13_hv_pmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
+XGCM2 vcm cm2 vcm 0 sg13_hv_nmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
+XGCM2B vcm cm2b vcm vdd sg13_hv_pmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
+XWRSI rsi 0 cparasitic c=50f
+XWRSIB rsib 0 cparasitic c=50f
+XWRSO rso 0 cparasitic c=50f
+XWRSOB rsob 0 cparasitic c=50f
+XWXC xc 0 cparasitic c=50f
+XWXCB xcb 0 cparasitic c=50f
+XWAZ az 0 cparasitic c=50f
+XWAZB azb 0 cparasitic c=50f
+XWTRK trk 0 cparasitic c=50f
+XWTRKB trkb 0 cparasitic c=50f
+XWCM1 cm1 0 cparasitic c=50f
+XWCM1B cm1b 0 cparasitic c=50f
+XWCM2 cm2 0 cparasitic c=50f
+XWCM2B cm2b 0 cparasitic c=50f
+
+* DRIVE LOADS
+CSENSE rot vcm 2p
+XWROT rot 0 cparasitic c=2p
+XCREF1 ref vcm cap_cmim w=25.8u l=25.8u
+XCREF2 ref vcm cap_cmim w=25.8u l=25.8u
+XWREF ref 0 cparasitic c=100f
+XCTSTP tstp vcm cap_cmim w=5.7u l=5.7u
+XWTSTP tstp 0 cparasitic c=30f
+XCTSTN tstn vcm cap_cmim w=5.7u l=5.7u
+XWTSTN tstn 0 cparasitic c=30f
+
+.control
+save vdd vsense clk rs sn2 rsi rso xc az trk cm1 cm2 rot ref tstp tstn i(VDD)
+tran 0.2n 10.7u
+
+* THRESHOLDS
+let vhalf = v(vdd)[0]/2
+let vmid = v(vsense)[0]/2
+
+* EDGE GAPS
+* Frame 0 senses, frame 1 is the first test frame (+50 fF) and frame 9 the first at -50 fF.
+define lesser(x, y) ((x) + (y) - abs((x) - (y)))/2
+define greater(x, y) ((x) + (y) + abs((x) - (y)))/2
+let gap_rs1 = 1
+let gap_sn2_1 = 1
+let gap_sn2_2 = 1
+let gap_end_1 = 1
+let gap_end_2 = 1
+let gap_end_3 = 1
+let settle = 0
+foreach frame 0 1 9
+  let t2 = 1e-6 + $frame*1e-6
+  let t3 = t2 + 250n
+  let t4 = t2 + 500n
+  let t5 = t4 + 450n
+
+  meas tran rsi_open when v(rsi)=$&vhalf fall=1 td=$&t2
+  meas tran rso_open when v(rso)=$&vhalf fall=1 td=$&t2
+  meas tran xc_open when v(xc)=$&vhalf fall=1 td=$&t3
+  meas tran az_open when v(az)=$&vhalf fall=1 td=$&t3
+  meas tran trk_close when v(trk)=$&vhalf rise=1 td=$&t3
+  meas tran trk_open when v(trk)=$&vhalf fall=1 td=$&t4
+  meas tran xc_close when v(xc)=$&vhalf rise=1 td=$&t4
+  meas tran az_close when v(az)=$&vhalf rise=1 td=$&t4
+  meas tran rsi_close when v(rsi)=$&vhalf rise=1 td=$&t4
+  meas tran rso_close when v(rso)=$&vhalf rise=1 td=$&t4
+
+  if $frame eq 0
+    let level_a = v(rot)
+    let level_b = v(ref)
+  else
+    let level_a = v(tstp)
+    let level_b = v(tstn)
+  end
+  meas tran step_a when level_a=$&vmid cross=1 td=$&t3
+  meas tran step_b when level_b=$&vmid cross=1 td=$&t3
+  meas tran back_a when level_a=$&vmid cross=1 td=$&t4
+  meas tran back_b when level_b=$&vmid cross=1 td=$&t4
+
+  let first_step = lesser(lesser(step_a, step_b), trk_close)
+  let first_back = lesser(back_a, back_b)
+  let last_back = greater(back_a, back_b)
+  let first_close = lesser(xc_close, az_close)
+  let last_close = greater(xc_close, az_close)
+  let first_reset = lesser(rsi_close, rso_close)
+  let gap_rs1 = lesser(gap_rs1, rso_open - rsi_open)
+  let gap_sn2_1 = lesser(gap_sn2_1, az_open - xc_open)
+  let gap_sn2_2 = lesser(gap_sn2_2, first_step - az_open)
+  let gap_end_1 = lesser(gap_end_1, first_back - trk_open)
+  let gap_end_2 = lesser(gap_end_2, first_close - last_back)
+  let gap_end_3 = lesser(gap_end_3, first_reset - last_close)
+
+* Settling to 0.1% of the step, after the step and after the return, from the midpoint.
+  meas tran step_end_a find level_a at=$&t4
+  meas tran back_end_a find level_a at=$&t5
+  meas tran step_end_b find level_b at=$&t4
+  meas tran back_end_b find level_b at=$&t5
+  let tol_a = 0.001*abs(step_end_a - back_end_a)
+  let tol_b = 0.001*abs(step_end_b - back_end_b)
+  let window_step = (time gt t3)*(time lt t4)
+  let window_back = (time gt t4)*(time lt t5)
+  let error_step_a = abs(level_a - step_end_a)*window_step
+  let error_step_b = abs(level_b - step_end_b)*window_step
+  let error_back_a = abs(level_a - back_end_a)*window_back
+  let error_back_b = abs(level_b - back_end_b)*window_back
+  meas tran step_settle_a when error_step_a=$&tol_a fall=last
+  meas tran step_settle_b when error_step_b=$&tol_b fall=last
+  meas tran back_settle_a when error_back_a=$&tol_a fall=last
+  meas tran back_settle_b when error_back_b=$&tol_b fall=last
+  let settle = greater(settle, greater(step_settle_a - step_a, step_settle_b - step_b))
+  let settle = greater(settle, greater(back_settle_a - back_a, back_settle_b - back_b))
+end
+
+* CMFB CLOCKS
+meas tran cm1_open when v(cm1)=$&vhalf fall=1 td=2u
+meas tran cm2_close when v(cm2)=$&vhalf rise=1 td=2u
+meas tran cm2_open when v(cm2)=$&vhalf fall=1 td=2u
+meas tran cm1_close when v(cm1)=$&vhalf rise=1 td=$&cm2_open
+
+* SUPPLY CURRENT
+meas tran idd avg i(VDD) from=500n to=10.5u
+
+* RESULTS
+let gap_rs1 = 1e9*gap_rs1
+let gap_sn2_1 = 1e9*gap_sn2_1
+let gap_sn2_2 = 1e9*gap_sn2_2
+let gap_end_1 = 1e9*gap_end_1
+let gap_end_2 = 1e9*gap_end_2
+let gap_end_3 = 1e9*gap_end_3
+let gap_min = lesser(lesser(lesser(gap_rs1, gap_sn2_1), lesser(gap_sn2_2, gap_end_1)), lesser(gap_end_2, gap_end_3))
+let gap_cm12 = 1e9*(cm2_close - cm1_open)
+let gap_cm21 = 1e9*(cm1_close - cm2_open)
+let drive_settle_ns = 1e9*settle
+let idd_ua = -1e6*idd
+print gap_rs1
+print gap_sn2_1
+print gap_sn2_2
+print gap_end_1
+print gap_end_2
+print gap_end_3
+print gap_min
+print gap_cm12
+print gap_cm21
+print drive_settle_ns
+print idd_ua
+.endc
+.end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any design work by reviewers who had the
+requirements and the plan only. Each finding below is a case that they worked by hand and
+that fails with the plan as it stood. The table keeps the case, its severity, what we did
+about it and the test or run in this project that covers it. A later review of the plan
+added the cases R2-1 to R2-3, which were checked against the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The preamp's auto-zero opening on a late edge while the step and the track switch move
+       on time stores part of the signal as error (gain near 5.0 mV/fF), and the track switch
+       closing onto the auto-zero node carries the last frame into the next.
+     - blocks gain, test levels, function
+     - The switch driver derives every edge of a phase change from the gate of the switch
+       before it, in one delay chain in the VDD domain: X clamp, auto-zero, then step and
+       track; track opens before the drives return and the resets close.
+     - ``switch_driver`` bench, row ``edge_gap`` (every gap at least 2 ns at every corner);
+       ``step`` bench (alternating full-scale frames). The step-delay sweep of the transfer
+       bench is listed in signoff/pending.
+   * - DR-2
+     - The integrator loop was checked in SN2 only. SN1 without the sensor (production test)
+       has 37 to 49 degrees, and the unity-gain reset around the stator node in RS has 18 to
+       26 degrees.
+     - blocks phase margin
+     - No loop is closed in RS: the summing nodes go to VCM and the outputs are shorted to
+       each other by separate switches. The second stage is sized for SN1 without the sensor.
+     - ``loop`` bench: integrator in SN1 and SN2, with and without the sensor, differential
+       and common mode, preamp amplifying and in auto-zero, at every corner.
+   * - DR-3
+     - A CMFB refreshed only in RS leaves the output common mode open in the other phases, so a
+       current imbalance walks the outputs to a rail.
+     - breaks function (risk)
+     - Two-pair switched-capacitor CMFB: the sense pair stays across the outputs, the refresh
+       pair is recharged every clock phase.
+     - ``loop`` bench, common-mode rows; every channel bench powers up from 0 V and must settle.
+   * - DR-4
+     - At ss_hot the gain margin after the cmim corner is about 2%, and GBW, OTA gain and
+       extracted coupling across Cint eat it.
+     - risk to gain
+     - GBW of 40 MHz or more at ss_hot, OTA gain of 76 dB or more, the typical gain centred
+       near 5.93 mV/fF.
+     - ``ota_ac`` and ``loop`` benches print GBW and DC gain per corner; ``transfer`` at every
+       corner. The run on the extracted integrator waits for its layout (signoff/pending).
+   * - DR-5
+     - The level shifters switch hv NMOS gates from VDDL = 1.08 V at ss, -40 C against
+       cross-coupled pull-ups that see 3.6 V, a pairing the locked corners never make.
+     - breaks function (risk)
+     - Level shifters with weak, long pull-ups sized at that crossing.
+     - ``switch_driver`` bench run once at VDD 3.6 V with VDDL 1.08 V (ss and sf, -40 C) and
+       at ff, 125 C, 3.0 V with 1.32 V. Results in doc/design_notes.rst.
+   * - DR-6
+     - The reference pair follows the cmim corner and the sensor does not, so unequal stator
+       parasitics turn the common-mode residue into offset, about 2.7 fF per 0.5 pF.
+     - risk (offset on a real sensor)
+     - The offset is printed with unequal stators and the datasheet states the sensitivity.
+     - Row ``stator_offset`` (stretch, printed): the offset bench with stator parasitics of
+       5.0 and 5.5 pF, and 5.0 and 6.0 pF, at every corner.
+   * - DR-7
+     - A follower at 0.4 V of overdrive leaves its current source in triode at the top of the
+       swing at both slow corners.
+     - risk to INL
+     - Follower and current source at 0.2 V of overdrive or less at tt.
+     - ``sample_hold`` bench, row ``sh_headroom`` (input swept 0.35 V each way); ``transfer``
+       INL at ss_hot and ss_cold.
+   * - DR-8
+     - Three frames a level and 30 whole-channel mismatch samples push CI past its time.
+     - risk to CI time
+     - One warm-up and one measured frame a level, one job a mismatch sample, planted circuit
+       faults on short benches.
+     - The CPU time per bench is logged by each run (build/signoff/erips/). The one-frame
+       against three-frame comparison is listed in signoff/pending.
+   * - DR-9
+     - A tester that judged each test level alone would reject dies inside the 8 fF offset
+       limit.
+     - risk (yield)
+     - The tester procedure judges gain from the difference of the levels and offset from
+       their mean.
+     - pytest: a die with 5 fF of offset and correct gain passes, a die with correct offset and
+       levels 10% low fails (tests/test_tester.py).
+   * - R2-1
+     - With 3 mV of integrator OTA offset, an RS that ties the outputs to VCM pulls tens of
+       microamperes out of the VCM divider, which also feeds the CMFB.
+     - risk to swing and INL
+     - In RS the integrator's outputs are shorted to each other, not to VCM, so the offset
+       current flows between the sides and the CMFB holds the common mode.
+     - Row ``inl_mismatch``: the transfer bench over five mismatch samples.
+   * - R2-2
+     - No bench puts the extracted integrator into the channel, so extracted coupling onto the
+       summing nodes or across Cint would pass on the schematic.
+     - risk to gain and offset
+     - A configuration of kind analog for the drawn integrator, running transfer, offset,
+       self-test, noise and loop on its extracted netlist.
+     - Not built yet: listed in signoff/pending with the layout.
+   * - R2-3
+     - Nothing tells the user or the tester which CLK tick follows the release of RST_N, so a
+       sample meant for tick 2 can land in SN2.
+     - blocks use in production
+     - The first rising CLK edge after RST_N is released begins tick 0 (datasheet, timing).
+       The benches sample by counting CLK edges from that edge only.
+     - pytest frame-timing cases (tests/test_capture.py); every channel bench's post.

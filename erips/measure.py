@@ -1,0 +1,193 @@
+import numpy as np
+
+STEP_LEVEL_FF = 100.0
+STEP_LEVEL_TOLERANCE_FF = 1.0
+MIN_HELD_FRAMES = 3
+MIN_ALTERNATING_EACH = 2
+SETTLED_SAMPLES = 4
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def samples(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return values
+
+
+def pairs(dc_fF, out_mV):
+    dc, out = samples(dc_fF, "input"), samples(out_mV, "output")
+    if len(dc) != len(out):
+        raise MeasurementError(f"{len(dc)} inputs against {len(out)} outputs")
+    return dc, out
+
+
+# TRANSFER
+
+def line_fit(dc_fF, out_mV):
+    """Least-squares straight line: gain in mV/fF and intercept in mV."""
+    dc, out = pairs(dc_fF, out_mV)
+    if len(np.unique(dc)) < 3:
+        raise MeasurementError(f"{len(np.unique(dc))} distinct inputs, the fit needs 3")
+    gain, intercept = np.polyfit(dc, out, 1)
+    return gain, intercept
+
+
+def gain_and_inl(dc_fF, out_mV):
+    """Gain in mV/fF, and INL as the largest residual of the line in percent of the output span
+    that the line covers over the swept input range."""
+    dc, out = pairs(dc_fF, out_mV)
+    gain, intercept = line_fit(dc, out)
+    residual_mV = out - (gain * dc + intercept)
+    span_mV = abs(gain) * (dc.max() - dc.min())
+    if span_mV == 0:
+        raise MeasurementError("the output does not move with the input")
+    return gain, 100 * np.max(np.abs(residual_mV)) / span_mV
+
+
+def offset_fF(dc_fF, out_mV):
+    """Input-referred offset: the input at which the fitted line crosses zero output."""
+    gain, intercept = line_fit(dc_fF, out_mV)
+    if gain == 0:
+        raise MeasurementError("zero gain, the offset is undefined")
+    return -intercept / gain
+
+
+# STEP RESPONSE
+
+def step_error(dc_fF, out_mV):
+    """Largest settling error of the alternating and held stretch, in percent of the span.
+
+    The input alternates between -100 and +100 fF and then holds +100 fF. The last held
+    sample is the settled +100 fF value, and the first held frame and every +100 fF frame
+    of the alternating stretch are compared with it. Every -100 fF frame is compared with
+    the last -100 fF sample. The span is the settled value minus that last -100 fF sample.
+    """
+    dc, out = pairs(dc_fF, out_mV)
+    level = np.zeros(len(dc), dtype=int)
+    level[np.abs(dc - STEP_LEVEL_FF) <= STEP_LEVEL_TOLERANCE_FF] = 1
+    level[np.abs(dc + STEP_LEVEL_FF) <= STEP_LEVEL_TOLERANCE_FF] = -1
+
+    # held stretch at the end
+    start = len(level)
+    while start > 0 and level[start - 1] == 1:
+        start -= 1
+    held = np.arange(start, len(level))
+    if len(held) < MIN_HELD_FRAMES:
+        raise MeasurementError(
+            f"the input ends with {len(held)} frames held at +100 fF, {MIN_HELD_FRAMES} are needed")
+
+    # alternating stretch before it
+    first = start
+    while first > 0 and level[first - 1] != 0 and level[first - 1] == -level[first]:
+        first -= 1
+    alternating = np.arange(first, start)
+    high = alternating[level[alternating] == 1]
+    low = alternating[level[alternating] == -1]
+    if min(len(high), len(low)) < MIN_ALTERNATING_EACH:
+        raise MeasurementError(
+            f"the alternating stretch has {len(low)} frames at -100 fF and {len(high)} at +100 fF, "
+            f"{MIN_ALTERNATING_EACH} of each are needed")
+
+    settled_mV = out[held[-1]]
+    low_mV = out[low[-1]]
+    span_mV = settled_mV - low_mV
+    if span_mV <= 0:
+        raise MeasurementError(f"the output falls by {-span_mV:.3f} mV from -100 to +100 fF (polarity reversed)")
+
+    error_mV = np.concatenate([out[held[:1]] - settled_mV, out[high] - settled_mV, out[low] - low_mV])
+    return 100 * np.max(np.abs(error_mV)) / span_mV
+
+
+# SINE
+
+def sine_fit(out_mV, frame_rate_hz, signal_hz):
+    """Least-squares sine of known frequency plus offset: coefficients and residual."""
+    out = samples(out_mV, "output")
+    phase = 2 * np.pi * signal_hz / frame_rate_hz * np.arange(len(out))
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, out, rcond=None)
+    return coefficients, out - basis @ coefficients
+
+
+def sinad_db(out_mV, frame_rate_hz, signal_hz):
+    """SINAD = 20 log10(rms of the fitted sine / rms of the residual)."""
+    out = samples(out_mV, "output")
+    if not 0 < signal_hz < frame_rate_hz / 2:
+        raise MeasurementError(f"a {signal_hz} Hz sine can't be fitted at {frame_rate_hz} frames/s")
+    periods = len(out) * signal_hz / frame_rate_hz
+    if periods < 1 - 1e-9:
+        raise MeasurementError(f"{len(out)} frames hold {periods:.3f} periods, at least one is needed")
+
+    (sine, cosine, _), residual = sine_fit(out, frame_rate_hz, signal_hz)
+    sine_rms = np.hypot(sine, cosine) / np.sqrt(2)
+    residual_rms = np.sqrt(np.mean(residual**2))
+    if residual_rms == 0:
+        raise MeasurementError("the residual is exactly zero")
+    return 20 * np.log10(sine_rms / residual_rms)
+
+
+# NOISE
+
+def cds_factor(freq_hz, hold_s):
+    """Power transfer of the difference of two samples taken hold_s apart."""
+    return 4 * np.sin(np.pi * freq_hz * hold_s) ** 2
+
+
+def trapezoid(y, x):
+    return np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2
+
+
+def noise_fF(freq_hz, psd_v2_hz, volts_per_fF, hold_s, frame_rate_hz, band_hz):
+    """Input-referred rms noise in fF of a clocked stage, estimated from .noise.
+
+    This is an estimate, because a transient run is noiseless and ngspice has no periodic
+    noise analysis. The stage's output noise psd (one-sided, V^2/Hz) is sampled twice per
+    frame, hold_s apart (correlated double sampling), so the sampled variance is the
+    integral of psd(f) * 4 sin^2(pi f hold_s) df, taken by the trapezoid rule in linear
+    frequency over the .noise points. That variance folds white into 0 to frame_rate/2, so
+    the rms in the band is sqrt(variance * band / (frame_rate / 2)), and dividing by
+    volts_per_fF refers it to the input. The sweep must resolve the sin^2 ripple (period
+    1/hold_s in frequency) wherever the psd still counts.
+    """
+    freq, psd = pairs(freq_hz, psd_v2_hz)
+    if len(freq) < 2:
+        raise MeasurementError("the noise spectrum needs two frequencies or more")
+    if freq[0] < 0 or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("the noise frequencies must be positive and rising")
+    if np.any(psd < 0):
+        raise MeasurementError("the noise spectrum goes negative")
+    if not hold_s > 0:
+        raise MeasurementError(f"hold time {hold_s} s")
+    nyquist_hz = frame_rate_hz / 2
+    if not 0 < band_hz <= nyquist_hz:
+        raise MeasurementError(f"a {band_hz} Hz band at {frame_rate_hz} frames/s")
+    if not (np.isfinite(volts_per_fF) and volts_per_fF != 0):
+        raise MeasurementError(f"gain {volts_per_fF} V/fF")
+
+    variance_v2 = trapezoid(psd * cds_factor(freq, hold_s), freq)
+    band_rms_v = np.sqrt(variance_v2 * band_hz / nyquist_hz)
+    return band_rms_v / abs(volts_per_fF)
+
+
+def quadrature_sum(*values):
+    return float(np.sqrt(np.sum(np.square(values))))
+
+
+# TEST LEVELS
+
+def settled_level_mV(samples_mV):
+    """Mean of the last four samples of one half of the test pattern."""
+    values = samples(samples_mV, "test-pattern half")
+    if len(values) < SETTLED_SAMPLES:
+        raise MeasurementError(f"{len(values)} samples in a half of the test pattern, {SETTLED_SAMPLES} are needed")
+    return float(np.mean(values[-SETTLED_SAMPLES:]))
+
+
+def tester_levels_mV(pos_mV, neg_mV):
+    return settled_level_mV(pos_mV), settled_level_mV(neg_mV)

@@ -1,0 +1,187 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from erips import capture, measure, tester
+from erips.capture import CaptureError
+
+FRAME_RATE_HZ = 1e6
+FRAME_RATE_TOLERANCE = 1e-3
+FULL_SCALE_FF = 100.0
+LEVEL_RESOLUTION_FF = 0.5  # inputs closer than this are one staircase level
+SINE_HZ = 25e3
+SINE_FRAMES = 40
+NOISE_BAND_HZ = 25e3
+
+BENCHES = {}
+
+
+def bench(name):
+    def register(function):
+        BENCHES[name] = function
+        return function
+    return register
+
+
+# SHARED STEPS
+
+def capture_frames(run_dir):
+    table = capture.read_table(run_dir / "capture.txt")
+    return table, capture.frames(table)
+
+
+def check_frame_rate(frames):
+    rate = frames.frame_rate_hz
+    if abs(rate / FRAME_RATE_HZ - 1) > FRAME_RATE_TOLERANCE:
+        raise CaptureError(f"frame rate {rate:.6g} Hz, the figure assumes {FRAME_RATE_HZ:.6g} Hz")
+
+
+def staircase(frames):
+    """Input and output of the last frame at each distinct input level.
+
+    Every level needs its warm-up frame, so the measured frame must follow a frame at the
+    same level. A level of one frame is an input caught mid-step, not a staircase level.
+    """
+    dc = frames.dc_fF
+    order = np.argsort(dc, kind="stable")
+    levels = np.split(order, np.flatnonzero(np.diff(dc[order]) > LEVEL_RESOLUTION_FF) + 1)
+    measured = np.sort([level.max() for level in levels])
+    for frame in measured:
+        if frame == 0 or abs(dc[frame - 1] - dc[frame]) > LEVEL_RESOLUTION_FF:
+            raise CaptureError(f"the level {dc[frame]:.2f} fF at frame {frame} has no warm-up frame")
+    return dc[measured], frames.out_mV[measured]
+
+
+def full_scale_staircase(frames):
+    dc, out = staircase(frames)
+    if dc.min() > -FULL_SCALE_FF + LEVEL_RESOLUTION_FF or dc.max() < FULL_SCALE_FF - LEVEL_RESOLUTION_FF:
+        raise CaptureError(
+            f"the staircase spans {dc.min():.1f} to {dc.max():.1f} fF, "
+            f"full scale is -{FULL_SCALE_FF:.0f} to +{FULL_SCALE_FF:.0f} fF")
+    return dc, out
+
+
+def noise_psd_v2_hz(path):
+    """Frequencies and PSD of a .noise run; ngspice's onoise_spectrum is in V/sqrt(Hz)."""
+    table = capture.read_table(path)
+    density = table["onoise_spectrum"]
+    if np.any(density < 0):
+        raise CaptureError(f"{path}: negative noise density")
+    return table["frequency"], density**2
+
+
+def single_row(path):
+    table = capture.read_table(path)
+    if len(table) != 1:
+        raise CaptureError(f"{path}: {len(table)} rows of numbers, one expected")
+    return {name: values[0] for name, values in table.columns.items()}
+
+
+# BENCHES
+
+@bench("transfer")
+def transfer(run_dir):
+    _, frames = capture_frames(run_dir)
+    dc, out = full_scale_staircase(frames)
+    gain, inl = measure.gain_and_inl(dc, out)
+    return {"gain": gain, "inl": inl, "points": len(dc)}
+
+
+@bench("step")
+def step(run_dir):
+    _, frames = capture_frames(run_dir)
+    return {"step_error": measure.step_error(frames.dc_fF, frames.out_mV)}
+
+
+@bench("sine")
+def sine(run_dir):
+    _, frames = capture_frames(run_dir)
+    check_frame_rate(frames)
+    if len(frames) < SINE_FRAMES:
+        raise CaptureError(f"{len(frames)} frames, the sine needs {SINE_FRAMES}")
+    out = frames.out_mV[-SINE_FRAMES:]
+    return {"sinad": measure.sinad_db(out, FRAME_RATE_HZ, SINE_HZ), "frames": len(out)}
+
+
+@bench("offset")
+def offset(run_dir):
+    _, frames = capture_frames(run_dir)
+    dc, out = staircase(frames)
+    gain, _ = measure.line_fit(dc, out)
+    return {"offset": measure.offset_fF(dc, out), "gain": gain}
+
+
+@bench("selftest")
+def selftest(run_dir):
+    table, frames = capture_frames(run_dir)
+    pos, neg = capture.pattern_halves_mV(table, frames)
+    level_pos, level_neg = measure.tester_levels_mV(pos, neg)
+    verdict = tester.judge(pos, neg)
+    return {
+        "level_pos": level_pos,
+        "level_neg": level_neg,
+        "tester_gain": verdict.gain_mV_per_fF,
+        "tester_offset": verdict.offset_fF,
+        "tester_pass": int(verdict.passed),
+    }
+
+
+@bench("noise")
+def noise(run_dir):
+    gains = single_row(run_dir / "gains.txt")
+    for name in ("k_int", "k_pre", "hold"):
+        if name not in gains:
+            raise CaptureError(f"{run_dir / 'gains.txt'}: no column '{name}'")
+
+    freq, psd = noise_psd_v2_hz(run_dir / "noise_int.txt")
+    noise_int = measure.noise_fF(freq, psd, gains["k_int"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
+
+    # preamp output noise, referred to the integrator output through k_pre
+    freq, psd = noise_psd_v2_hz(run_dir / "noise_pre.txt")
+    noise_pre = measure.noise_fF(
+        freq, psd, gains["k_int"] * gains["k_pre"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
+    return {
+        "noise": measure.quadrature_sum(noise_int, noise_pre),
+        "noise_int": noise_int,
+        "noise_pre": noise_pre,
+    }
+
+
+# COMMAND LINE
+
+def figure_line(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value}"
+    return f"{name} = {value:.6g}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m erips.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = argv[0]
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir or not Path(run_dir).is_dir():
+        print(f"erips.post {name}: SIGNOFF_DIR does not name a folder ({run_dir!r})", file=sys.stderr)
+        return 2
+
+    # print nothing until every figure is known
+    try:
+        figures = BENCHES[name](Path(run_dir))
+        for figure, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{figure} is {value}")
+    except (OSError, ValueError) as error:
+        print(f"erips.post {name}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(figure_line(figure, value) for figure, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

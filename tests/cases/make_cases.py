@@ -1,0 +1,258 @@
+"""Generates the synthetic run folders that the tests of erips.post read.
+
+Each folder holds what a bench deck writes with wrdata: capture.txt in transfer,
+transfer_garbled, step, sine, offset and selftest, and noise_int.txt, noise_pre.txt and
+gains.txt in noise. The captures are piecewise linear with 1 ns edges, sampled at their
+corners only, and every expected figure follows from the constants below. Running
+`python3 tests/cases/make_cases.py` rewrites the folders beside this file.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+# TIMING
+TICK_S = 250e-9  # 4 MHz CLK
+EDGE_S = 1e-9
+CLOCK_START_S = 100e-9  # first CLK ramp
+RELEASE_S = 475e-9  # RST_N ramp, mid-tick, so e0 starts at 600 ns
+LATENCY_S = 5e-9  # outputs and input move this long after a CLK edge
+
+# LEVELS
+VDDL_V = 1.2
+OUTPUT_CM_V = 2.1
+TRACK_MV = 999.0  # output while the hold tracks, never a valid sample
+OUTSIDE_FF = 37.0  # input outside tick 3, when only that tick may carry the frame's input
+SUPPLY_A = -2.3e-3
+
+# TRANSFER
+TRANSFER_LEVELS_FF = [-100.0, -50.0, 0.0, 50.0, 100.0]
+TRANSFER_GAIN = 5.93  # mV/fF
+TRANSFER_OFFSET_MV = 12.0
+TRANSFER_BOW_MV = 0.9  # times (dc / 50 fF)^2
+WARMUP_ERROR_MV = 40.0
+
+# STEP
+STEP_INPUT_FF = [0.0, -100.0, 100.0, -100.0, 100.0, -100.0, 100.0, 100.0, 100.0, 100.0]
+STEP_GAIN = 6.0
+STEP_CARRY = 0.01  # fraction of the previous frame's input change left in the output
+
+# SINE
+SINE_WARMUP_FRAMES = 5
+SINE_FRAMES = 40
+SINE_AMPLITUDE_FF = 100.0
+SINE_GAIN = 6.0
+SINE_OFFSET_MV = -8.0
+SINE_THIRD_MV = 0.6  # third harmonic, so SINAD is 20 log10(600 / 0.6) = 60 dB
+
+# OFFSET
+OFFSET_INPUT_FF = [-50.0, -50.0, 0.0, 0.0, 50.0, 50.0]
+OFFSET_GAIN = 5.8
+OFFSET_FF = 2.5
+
+# SELFTEST
+SELFTEST_RISE_EDGE = 6  # TEST rises 5 ns before e6, so the pattern starts at frame 2
+SELFTEST_FIRST_FRAME = 2
+SELFTEST_FRAMES = 20
+SELFTEST_GAIN = 6.0
+SELFTEST_OFFSET_FF = 5.0
+SELFTEST_SETTLING_MV = [60.0, 6.0]  # shortfall of the first samples of each half
+
+# NOISE
+NOISE_FREQ_HZ = np.logspace(3, 7, 401)
+NOISE_INT_DENSITY = 60e-9  # V/sqrt(Hz), white
+NOISE_PRE_DENSITY = 400e-9
+NOISE_K_INT = 2e-3  # V/fF
+NOISE_K_PRE = 4.0
+NOISE_HOLD_S = 250e-9
+
+
+# WAVEFORMS
+
+class Pwl:
+    def __init__(self, level):
+        self.times = [0.0]
+        self.values = [level]
+
+    def step(self, at_s, level):
+        if level == self.values[-1]:
+            return
+        assert at_s >= self.times[-1]
+        self.times += [at_s, at_s + EDGE_S]
+        self.values += [self.values[-1], level]
+
+
+def first_edge_index(release_s):
+    return max(0, math.floor((release_s - CLOCK_START_S) / TICK_S) + 1)
+
+
+def clock_start_s(k):
+    return CLOCK_START_S + k * TICK_S
+
+
+def edge_start_s(k, release_s=RELEASE_S):
+    """Start of the ramp of ek, counted from e0."""
+    return clock_start_s(first_edge_index(release_s) + k)
+
+
+def edge_s(k, release_s=RELEASE_S):
+    """Threshold crossing of ek."""
+    return edge_start_s(k, release_s) + EDGE_S / 2
+
+
+def synth_capture(dc_fF, out_mV, release_s=RELEASE_S, test_rise_s=None, test_fall_s=None,
+                  input_tick_only=False):
+    """Columns of a capture whose frame n carries input dc_fF[n] and output out_mV[n]."""
+    frames = len(out_mV)
+    first = first_edge_index(release_s)
+    last = first + 4 * frames + 3  # e(4n+7) of the last frame
+    end_s = clock_start_s(last) + TICK_S / 2
+
+    def e(k):
+        return edge_start_s(k, release_s)
+
+    clk = Pwl(0.0)
+    for k in range(last + 1):
+        clk.step(clock_start_s(k), VDDL_V)
+        clk.step(clock_start_s(k) + TICK_S / 2, 0.0)
+    rst_n = Pwl(0.0)
+    rst_n.step(release_s, VDDL_V)
+
+    out = Pwl(TRACK_MV)
+    dcap = Pwl(dc_fF[0])
+    for n in range(frames):
+        out.step(e(4 * n + 4) + LATENCY_S, out_mV[n])
+        out.step(e(4 * n + 7) + LATENCY_S, TRACK_MV)
+        if input_tick_only:
+            dcap.step(e(4 * n) + LATENCY_S, dc_fF[n] + OUTSIDE_FF)
+            dcap.step(e(4 * n + 3) + LATENCY_S, dc_fF[n])
+        else:
+            dcap.step(e(4 * n) + LATENCY_S, dc_fF[n])
+
+    waves = {"v(clk)": clk, "v(rst_n)": rst_n, "out": out, "v(dcap)": dcap}
+    if test_rise_s is not None:
+        test = Pwl(0.0)
+        test.step(test_rise_s, VDDL_V)
+        if test_fall_s is not None:
+            test.step(test_fall_s, 0.0)
+        waves["v(test)"] = test
+
+    time = np.unique(np.concatenate([wave.times for wave in waves.values()] + [[end_s]]))
+    time = time[time <= end_s]
+    value = {name: np.interp(time, wave.times, wave.values) for name, wave in waves.items()}
+
+    # column order differs from ngspice's on purpose, with one extra column
+    columns = {
+        "time": time,
+        "v(outn)": OUTPUT_CM_V - value["out"] / 2000,
+        "v(clk)": value["v(clk)"],
+        "v(dcap)": value["v(dcap)"] / 100,
+        "v(rst_n)": value["v(rst_n)"],
+    }
+    if "v(test)" in value:
+        columns["v(test)"] = value["v(test)"]
+    columns["v(outp)"] = OUTPUT_CM_V + value["out"] / 2000
+    columns["i(vdd)"] = np.full_like(time, SUPPLY_A)
+    return columns
+
+
+def table_text(columns):
+    """wrdata layout: a line of names, then one line of %e numbers per point."""
+    names = list(columns)
+    lines = ["".join(f" {name:<15}" for name in names)]
+    for row in zip(*columns.values()):
+        lines.append("".join(f" {value:.8e} " for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def write_table(path, columns):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(table_text(columns))
+
+
+# CASES
+
+def transfer_frames():
+    dc = [0.0] + [level for level in TRANSFER_LEVELS_FF for _ in range(2)]
+    out = [TRANSFER_GAIN * x + TRANSFER_OFFSET_MV + TRANSFER_BOW_MV * (x / 50) ** 2 for x in dc]
+    warmup = [0] + [1 + 2 * i for i in range(len(TRANSFER_LEVELS_FF))]
+    for frame in warmup:
+        out[frame] += WARMUP_ERROR_MV
+    return dc, out
+
+
+def step_frames():
+    dc = STEP_INPUT_FF
+    previous = [0.0] + dc[:-1]
+    out = [STEP_GAIN * (x - STEP_CARRY * (x - before)) for x, before in zip(dc, previous)]
+    return dc, out
+
+
+def sine_frames():
+    phase = 2 * np.pi * 25e3 * 1e-6 * np.arange(SINE_FRAMES)
+    dc = SINE_AMPLITUDE_FF * np.sin(phase)
+    out = SINE_GAIN * dc + SINE_OFFSET_MV + SINE_THIRD_MV * np.sin(3 * phase)
+    dc = np.concatenate([np.zeros(SINE_WARMUP_FRAMES), dc])
+    out = np.concatenate([np.full(SINE_WARMUP_FRAMES, 250.0), out])
+    return list(dc), list(out)
+
+
+def offset_frames():
+    dc = OFFSET_INPUT_FF
+    out = [OFFSET_GAIN * (x - OFFSET_FF) for x in dc]
+    for frame in (0, 2, 4):
+        out[frame] += WARMUP_ERROR_MV
+    return dc, out
+
+
+def selftest_frames():
+    """Output of a die with the selftest gain and offset; the input stays at 0 fF."""
+    out = []
+    for n in range(SELFTEST_FRAMES):
+        pattern = n - SELFTEST_FIRST_FRAME
+        if pattern < 0:
+            out.append(SELFTEST_GAIN * SELFTEST_OFFSET_FF)
+            continue
+        sign = 1 if (pattern // 8) % 2 == 0 else -1
+        level = SELFTEST_GAIN * (sign * 50 + SELFTEST_OFFSET_FF)
+        settling = SELFTEST_SETTLING_MV[pattern % 8] if pattern % 8 < len(SELFTEST_SETTLING_MV) else 0.0
+        out.append(level - sign * settling)
+    return [0.0] * SELFTEST_FRAMES, out
+
+
+def garbled(text, column="v(outp)"):
+    """The same table with one value in the middle replaced by ngspice's -nan."""
+    lines = text.splitlines()
+    index = lines[0].split().index(column)
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    fields[index] = "-nan"
+    lines[middle] = "".join(f" {field} " for field in fields)
+    return "\n".join(lines) + "\n"
+
+
+def noise_table(density):
+    return {"frequency": NOISE_FREQ_HZ, "onoise_spectrum": np.full_like(NOISE_FREQ_HZ, density)}
+
+
+def write_all(root):
+    root = Path(root)
+    write_table(root / "transfer" / "capture.txt", synth_capture(*transfer_frames()))
+    garbled_dir = root / "transfer_garbled"
+    garbled_dir.mkdir(parents=True, exist_ok=True)
+    (garbled_dir / "capture.txt").write_text(garbled(table_text(synth_capture(*transfer_frames()))))
+    write_table(root / "step" / "capture.txt", synth_capture(*step_frames()))
+    write_table(root / "sine" / "capture.txt", synth_capture(*sine_frames()))
+    write_table(root / "offset" / "capture.txt", synth_capture(*offset_frames()))
+    write_table(root / "selftest" / "capture.txt",
+                synth_capture(*selftest_frames(), test_rise_s=edge_start_s(SELFTEST_RISE_EDGE) - 5e-9))
+    write_table(root / "noise" / "noise_int.txt", noise_table(NOISE_INT_DENSITY))
+    write_table(root / "noise" / "noise_pre.txt", noise_table(NOISE_PRE_DENSITY))
+    write_table(root / "noise" / "gains.txt",
+                {"k_int": [NOISE_K_INT], "k_pre": [NOISE_K_PRE], "hold": [NOISE_HOLD_S]})
+
+
+if __name__ == "__main__":
+    write_all(Path(__file__).resolve().parent)

@@ -1,0 +1,233 @@
+import numpy as np
+import pytest
+
+from erips import measure
+from erips.measure import MeasurementError
+
+STAIRCASE_FF = np.array([-100.0, -50.0, 0.0, 50.0, 100.0])
+
+
+# GAIN AND INL
+
+def bowed(gain, offset_mV, bow_mV, dc=STAIRCASE_FF):
+    return gain * dc + offset_mV + bow_mV * (dc / 50) ** 2
+
+
+def test_gain_and_inl_of_known_bow():
+    # The bow leaves residuals of 2, -1, -2, -1, 2 times bow_mV around the fitted line.
+    gain, inl = measure.gain_and_inl(STAIRCASE_FF, bowed(6.0, 12.0, 1.2))
+    assert gain == pytest.approx(6.0, rel=1e-9)
+    assert inl == pytest.approx(100 * 2 * 1.2 / (6.0 * 200), rel=1e-9)
+
+
+def test_straight_line_has_no_inl():
+    gain, inl = measure.gain_and_inl(STAIRCASE_FF, bowed(5.5, -30.0, 0.0))
+    assert gain == pytest.approx(5.5, rel=1e-9)
+    assert inl == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bend_mV", [3.0, -3.0])
+def test_inl_of_one_bent_point_in_both_directions(bend_mV):
+    # A bend b at +50 fF tilts the line by b/500 per fF and leaves 0.7 b at that point.
+    out = 6.0 * STAIRCASE_FF
+    out[3] += bend_mV
+    gain, inl = measure.gain_and_inl(STAIRCASE_FF, out)
+    assert gain == pytest.approx(6.0 + bend_mV / 500, rel=1e-9)
+    assert inl == pytest.approx(100 * 0.7 * abs(bend_mV) / (gain * 200), rel=1e-9)
+
+
+def test_swapped_polarity_gives_negative_gain():
+    gain, inl = measure.gain_and_inl(STAIRCASE_FF, -bowed(6.0, 12.0, 1.2))
+    assert gain == pytest.approx(-6.0, rel=1e-9)
+    assert inl == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("dc, out, message", [
+    ([-100.0, -100.0, 100.0, 100.0], [-600.0, -600.0, 600.0, 600.0], "2 distinct inputs"),
+    ([-100.0, 0.0, 100.0], [-600.0, np.nan, 600.0], "not finite"),
+    ([-100.0, 0.0, 100.0], [-600.0, 600.0], "3 inputs against 2 outputs"),
+    ([-100.0, 0.0, 100.0], [5.0, 5.0, 5.0], "does not move"),
+])
+def test_transfer_refuses_bad_input(dc, out, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.gain_and_inl(dc, out)
+
+
+# OFFSET
+
+@pytest.mark.parametrize("gain", [6.0, -6.0])
+@pytest.mark.parametrize("offset_fF", [3.0, -3.0])
+def test_offset_is_input_at_zero_output(gain, offset_fF):
+    dc = np.array([-50.0, 0.0, 50.0])
+    assert measure.offset_fF(dc, gain * (dc - offset_fF)) == pytest.approx(offset_fF, rel=1e-9)
+
+
+def test_offset_of_zero_gain_fails():
+    with pytest.raises(MeasurementError, match="zero gain"):
+        measure.offset_fF([-50.0, 0.0, 50.0], [10.0, 10.0, 10.0])
+
+
+# STEP ERROR
+
+STEP_FF = np.array([0.0, -100.0, 100.0, -100.0, 100.0, -100.0, 100.0, 100.0, 100.0, 100.0])
+
+
+def carried(dc, gain=6.0, carry=0.01):
+    previous = np.concatenate([[0.0], dc[:-1]])
+    return gain * (dc - carry * (dc - previous))
+
+
+def test_step_error_of_known_carry_over():
+    # A full-scale change leaves carry * 200 fF; the span is 200 fF less one carry.
+    assert measure.step_error(STEP_FF, carried(STEP_FF, carry=0.01)) == pytest.approx(100 * 0.01 / 0.99, rel=1e-9)
+    assert measure.step_error(STEP_FF, carried(STEP_FF, carry=0.02)) == pytest.approx(100 * 0.02 / 0.98, rel=1e-9)
+
+
+def test_step_error_of_clean_steps_is_zero():
+    assert measure.step_error(STEP_FF, 6.0 * STEP_FF) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("high_error_mV, low_error_mV", [(4.0, -7.0), (7.0, -4.0), (-7.0, 4.0)])
+def test_step_error_picks_the_worst_frame(high_error_mV, low_error_mV):
+    out = 6.0 * STEP_FF
+    out[2] += high_error_mV
+    out[3] += low_error_mV
+    assert measure.step_error(STEP_FF, out) == pytest.approx(100 * 7.0 / 1200, rel=1e-9)
+
+
+def test_step_error_compares_first_held_frame_with_last():
+    out = 6.0 * STEP_FF
+    out[6] -= 9.0
+    assert measure.step_error(STEP_FF, out) == pytest.approx(100 * 9.0 / 1200, rel=1e-9)
+
+
+def test_step_error_compares_low_frames_with_last_low():
+    out = 6.0 * STEP_FF
+    out[5] += 12.0  # last -100 fF frame: every other -100 fF frame is 12 mV off and the span 12 mV short
+    assert measure.step_error(STEP_FF, out) == pytest.approx(100 * 12.0 / 1188, rel=1e-9)
+
+
+def test_swapped_output_polarity_fails():
+    with pytest.raises(MeasurementError, match="polarity reversed"):
+        measure.step_error(STEP_FF, -carried(STEP_FF))
+
+
+def test_swapped_input_polarity_fails():
+    with pytest.raises(MeasurementError, match="0 frames held at \\+100 fF"):
+        measure.step_error(-STEP_FF, carried(-STEP_FF))
+
+
+def test_short_hold_fails():
+    dc = STEP_FF[:-2]
+    with pytest.raises(MeasurementError, match="2 frames held"):
+        measure.step_error(dc, 6.0 * dc)
+
+
+def test_single_alternation_fails():
+    dc = np.array([0.0, 0.0, 0.0, -100.0, 100.0, 100.0, 100.0, 100.0])
+    with pytest.raises(MeasurementError, match="1 frames at -100 fF and 0 at \\+100 fF"):
+        measure.step_error(dc, 6.0 * dc)
+
+
+def test_alternating_stretch_stops_at_another_level():
+    dc = np.array([-100.0, 100.0, -100.0, 100.0, 0.0, -100.0, 100.0, -100.0, 100.0, -100.0, 100.0, 100.0, 100.0])
+    out = 6.0 * dc
+    out[0] += 50.0  # before the 0 fF frame, so not part of the stretch
+    assert measure.step_error(dc, out) == pytest.approx(0.0, abs=1e-12)
+
+
+# SINAD
+
+def test_sinad_of_known_distortion():
+    phase = 2 * np.pi * 25e3 / 1e6 * np.arange(40) + 0.7
+    out = 600.0 * np.sin(phase) - 8.0 + 0.6 * np.sin(3 * phase)
+    assert measure.sinad_db(out, 1e6, 25e3) == pytest.approx(60.0, abs=1e-9)
+
+
+def test_sinad_of_known_noise():
+    rng = np.random.default_rng(7)
+    phase = 2 * np.pi * 25e3 / 1e6 * np.arange(4000)
+    out = 300.0 * np.sin(phase) + 20.0 + rng.normal(0.0, 0.3, phase.size)
+    expected = 20 * np.log10(300.0 / np.sqrt(2) / 0.3)
+    assert measure.sinad_db(out, 1e6, 25e3) == pytest.approx(expected, abs=0.1)
+
+
+def test_sinad_of_a_wrong_frequency_is_low():
+    phase = 2 * np.pi * 50e3 / 1e6 * np.arange(40)
+    out = 600.0 * np.sin(phase) + 0.6 * np.sin(3 * phase)
+    assert measure.sinad_db(out, 1e6, 25e3) < 1.0
+
+
+@pytest.mark.parametrize("frames, signal_hz, message", [
+    (39, 25e3, "0.975 periods"),
+    (40, 600e3, "can't be fitted"),
+])
+def test_sinad_refuses_bad_record(frames, signal_hz, message):
+    out = np.sin(2 * np.pi * 25e3 / 1e6 * np.arange(frames)) + 0.01 * np.cos(np.arange(frames))
+    with pytest.raises(MeasurementError, match=message):
+        measure.sinad_db(out, 1e6, signal_hz)
+
+
+# NOISE
+
+def white_cds_variance(density_v2_hz, low_hz, high_hz, hold_s):
+    """Integral of S * 4 sin^2(pi f T) df from low to high."""
+    def integral(f):
+        return 2 * f - np.sin(2 * np.pi * f * hold_s) / (np.pi * hold_s)
+    return density_v2_hz * (integral(high_hz) - integral(low_hz))
+
+
+@pytest.mark.parametrize("high_hz", [10e6, 1.1e6])
+def test_noise_of_white_psd(high_hz):
+    freq = np.logspace(3, np.log10(high_hz), 2001)
+    psd = np.full_like(freq, (60e-9) ** 2)
+    variance = white_cds_variance((60e-9) ** 2, 1e3, high_hz, 250e-9)
+    expected = np.sqrt(variance * 25e3 / 500e3) / 2e-3
+    assert measure.noise_fF(freq, psd, 2e-3, 250e-9, 1e6, 25e3) == pytest.approx(expected, rel=1e-4)
+
+
+def test_noise_of_white_psd_by_hand():
+    # 3.6e-15 V^2/Hz to 10 MHz, doubled by CDS, 25 kHz of 500 kHz, over 2 mV/fF: 0.03 fF.
+    freq = np.logspace(0, 7, 3001)
+    psd = np.full_like(freq, 3.6e-15)
+    assert measure.noise_fF(freq, psd, 2e-3, 250e-9, 1e6, 25e3) == pytest.approx(0.03, rel=1e-3)
+    assert measure.noise_fF(freq, psd, -2e-3, 250e-9, 1e6, 25e3) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_cds_rejects_slow_noise():
+    # Well below 1/hold the CDS factor is (2 pi f hold)^2, so 1 kHz noise is nearly gone.
+    freq = np.linspace(900.0, 1100.0, 201)
+    psd = np.full_like(freq, 1e-10)
+    variance = 1e-10 * (2 * np.pi * 250e-9) ** 2 * (1100.0**3 - 900.0**3) / 3
+    expected = np.sqrt(variance * 25e3 / 500e3)
+    assert measure.noise_fF(freq, psd, 1.0, 250e-9, 1e6, 25e3) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("freq, psd, gain, hold, band, message", [
+    ([1e3, 1e2, 1e4], [1e-16] * 3, 1e-3, 250e-9, 25e3, "rising"),
+    ([1e3, 1e4, 1e5], [1e-16, -1e-16, 1e-16], 1e-3, 250e-9, 25e3, "negative"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, 1e-3, 0.0, 25e3, "hold time"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, 1e-3, 250e-9, 600e3, "band"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, 0.0, 250e-9, 25e3, "gain"),
+    ([1e3], [1e-16], 1e-3, 250e-9, 25e3, "two frequencies"),
+])
+def test_noise_refuses_bad_input(freq, psd, gain, hold, band, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.noise_fF(freq, psd, gain, hold, 1e6, band)
+
+
+def test_quadrature_sum():
+    assert measure.quadrature_sum(0.03, 0.04) == pytest.approx(0.05)
+
+
+# TEST LEVELS
+
+def test_levels_average_the_last_four_samples():
+    pos = [0.0, 100.0, 200.0, 250.0, 299.0, 300.0, 301.0, 304.0]
+    neg = [0.0, -100.0, -200.0, -250.0, -296.0, -300.0, -301.0, -299.0]
+    assert measure.tester_levels_mV(pos, neg) == pytest.approx((301.0, -299.0))
+
+
+def test_levels_need_four_samples():
+    with pytest.raises(MeasurementError, match="3 samples"):
+        measure.tester_levels_mV([300.0] * 3, [-300.0] * 8)

@@ -1,0 +1,209 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cases import make_cases as cases
+from erips import post
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run_post(bench, run_dir):
+    environment = dict(os.environ)
+    if run_dir is None:
+        environment.pop("SIGNOFF_DIR", None)
+    else:
+        environment["SIGNOFF_DIR"] = str(run_dir)
+    return subprocess.run([sys.executable, "-m", "erips.post", bench], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.split()
+        assert equals == "="
+        values[name] = float(number)
+    return values
+
+
+def refused(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def copy_case(tmp_path, name):
+    return Path(shutil.copytree(CASES / name, tmp_path / name))
+
+
+# BENCHES
+
+def test_transfer():
+    values = figures(run_post("transfer", CASES / "transfer"))
+    assert values["gain"] == pytest.approx(cases.TRANSFER_GAIN, rel=1e-5)
+    assert values["inl"] == pytest.approx(100 * 2 * cases.TRANSFER_BOW_MV / (cases.TRANSFER_GAIN * 200), rel=1e-5)
+    assert values["points"] == 5
+
+
+def test_step():
+    values = figures(run_post("step", CASES / "step"))
+    carry = cases.STEP_CARRY
+    assert values["step_error"] == pytest.approx(100 * carry / (1 - carry), rel=1e-5)
+
+
+def test_sine():
+    values = figures(run_post("sine", CASES / "sine"))
+    expected = 20 * np.log10(cases.SINE_GAIN * cases.SINE_AMPLITUDE_FF / cases.SINE_THIRD_MV)
+    assert values["sinad"] == pytest.approx(expected, abs=1e-3)
+    assert values["frames"] == 40
+
+
+def test_offset():
+    values = figures(run_post("offset", CASES / "offset"))
+    assert values["offset"] == pytest.approx(cases.OFFSET_FF, rel=1e-5)
+    assert values["gain"] == pytest.approx(cases.OFFSET_GAIN, rel=1e-5)
+
+
+def test_selftest():
+    values = figures(run_post("selftest", CASES / "selftest"))
+    gain, offset = cases.SELFTEST_GAIN, cases.SELFTEST_OFFSET_FF
+    assert values["level_pos"] == pytest.approx(gain * (50 + offset), rel=1e-5)
+    assert values["level_neg"] == pytest.approx(gain * (-50 + offset), rel=1e-5)
+    assert values["tester_gain"] == pytest.approx(gain, rel=1e-5)
+    assert values["tester_offset"] == pytest.approx(offset, rel=1e-5)
+    assert values["tester_pass"] == 1
+
+
+def test_selftest_of_reversed_die_reports_fail(tmp_path):
+    dc, out = cases.selftest_frames()
+    columns = cases.synth_capture(dc, [-value for value in out],
+                                  test_rise_s=cases.edge_start_s(cases.SELFTEST_RISE_EDGE) - 5e-9)
+    cases.write_table(tmp_path / "capture.txt", columns)
+    values = figures(run_post("selftest", tmp_path))
+    assert values["tester_pass"] == 0
+    assert values["tester_gain"] == pytest.approx(-cases.SELFTEST_GAIN, rel=1e-5)
+
+
+def test_noise():
+    values = figures(run_post("noise", CASES / "noise"))
+
+    def referred(density, volts_per_fF):
+        # white to 10 MHz, where sin(2 pi f hold) is zero again
+        variance = density**2 * (2 * (10e6 - 1e3) + np.sin(2 * np.pi * 1e3 * cases.NOISE_HOLD_S) / (np.pi * cases.NOISE_HOLD_S))
+        return np.sqrt(variance * 25e3 / 500e3) / volts_per_fF
+
+    noise_int = referred(cases.NOISE_INT_DENSITY, cases.NOISE_K_INT)
+    noise_pre = referred(cases.NOISE_PRE_DENSITY, cases.NOISE_K_INT * cases.NOISE_K_PRE)
+    assert values["noise_int"] == pytest.approx(noise_int, rel=1e-4)
+    assert values["noise_pre"] == pytest.approx(noise_pre, rel=1e-4)
+    assert values["noise"] == pytest.approx(np.hypot(noise_int, noise_pre), rel=1e-4)
+
+
+# REFUSALS
+
+def test_garbled_capture_gives_no_figure():
+    refused(run_post("transfer", CASES / "transfer_garbled"), "'-nan' is not a number")
+
+
+def test_missing_capture_gives_no_figure(tmp_path):
+    refused(run_post("transfer", tmp_path), "no such file")
+
+
+def test_missing_column_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "transfer")
+    columns = post.capture.read_table(run_dir / "capture.txt").columns
+    del columns["v(dcap)"]
+    cases.write_table(run_dir / "capture.txt", columns)
+    refused(run_post("transfer", run_dir), "no column 'v(dcap)'")
+
+
+def test_capture_cut_mid_line_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "transfer")
+    text = (run_dir / "capture.txt").read_text()
+    (run_dir / "capture.txt").write_text(text[: len(text) * 3 // 4 + 30])
+    refused(run_post("transfer", run_dir), "fields under 7 names")
+
+
+@pytest.mark.parametrize("bench, message", [
+    ("transfer", "the staircase spans -100.0 to 50.0 fF"),
+    ("step", "2 frames held at +100 fF"),
+    ("sine", "the sine needs 40"),
+    ("selftest", "the first test pattern takes frames 2 to 17"),
+])
+def test_short_capture_gives_no_figure(tmp_path, bench, message):
+    run_dir = copy_case(tmp_path, bench)
+    lines = (run_dir / "capture.txt").read_text().splitlines(keepends=True)
+    (run_dir / "capture.txt").write_text("".join(lines[: len(lines) * 17 // 20]))
+    refused(run_post(bench, run_dir), message)
+
+
+def test_level_without_warmup_gives_no_figure(tmp_path):
+    dc, out = cases.transfer_frames()
+    dc[4] = 25.0  # the second -50 fF frame
+    cases.write_table(tmp_path / "capture.txt", cases.synth_capture(dc, out))
+    refused(run_post("transfer", tmp_path), "no warm-up frame")
+
+
+def test_wrong_frame_rate_gives_no_sinad(tmp_path, monkeypatch):
+    monkeypatch.setattr(cases, "TICK_S", 200e-9)
+    cases.write_table(tmp_path / "capture.txt", cases.synth_capture(*cases.sine_frames()))
+    refused(run_post("sine", tmp_path), "frame rate 1.25e+06 Hz")
+
+
+def test_noise_without_gain_column_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    (run_dir / "gains.txt").write_text(" k_int hold\n 2e-3 250e-9\n")
+    refused(run_post("noise", run_dir), "no column 'k_pre'")
+
+
+def test_noise_with_two_gain_rows_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    (run_dir / "gains.txt").write_text(" k_int k_pre hold\n 2e-3 4 250e-9\n 2e-3 4 250e-9\n")
+    refused(run_post("noise", run_dir), "2 rows of numbers")
+
+
+def test_noise_without_spectrum_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    (run_dir / "noise_pre.txt").unlink()
+    refused(run_post("noise", run_dir), "noise_pre.txt: no such file")
+
+
+def test_noise_with_negative_density_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    table = post.capture.read_table(run_dir / "noise_int.txt").columns
+    table["onoise_spectrum"][100] = -1e-9
+    cases.write_table(run_dir / "noise_int.txt", table)
+    refused(run_post("noise", run_dir), "negative noise density")
+
+
+def test_unknown_bench_and_missing_run_folder():
+    refused(run_post("nobench", CASES / "transfer"), "usage")
+    refused(run_post("transfer", None), "SIGNOFF_DIR")
+    refused(run_post("transfer", CASES / "absent"), "SIGNOFF_DIR")
+
+
+def test_non_finite_figure_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(post.BENCHES, "broken", lambda run_dir: {"good": 1.0, "bad": float("nan")})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["broken"]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "bad is nan" in output.err
+
+
+# CASES
+
+def test_cases_match_their_generator(tmp_path):
+    cases.write_all(tmp_path)
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
+    committed = sorted(path.relative_to(CASES) for path in CASES.rglob("*.txt"))
+    assert written == committed
+    for path in written:
+        assert (tmp_path / path).read_text() == (CASES / path).read_text(), path
