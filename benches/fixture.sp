@@ -2,19 +2,21 @@
 * Every bench powers up from 0 V, because the channel has no well-defined DC operating point
 * (its switched-capacitor nodes float) and ngspice's fallback leaves latches undecided.
 * CLK rises first at t0, after RST_N is released at trst, so the edge at t0 begins tick 0.
-.param vdd=3.3 vddl=1.2 tramp=2u
-.param tclk=250n t0=3.125u trst=3.1u ttest=50n testhigh=0
+.param vdd=3.3 vddl=1.2 tramp=1u
+.param tclk=250n t0=1.625u trst=1.6u ttest=50n testhigh=0
 .param cstp=5p cstn=5p
 
 * SUPPLIES
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 VDDL vddl 0 pwl(0 0 {tramp} {vddl})
-VSENSE vsense_src 0 pwl(0 0 {tramp} 1.5)
+* VSENSE comes from the board, settled before the chip's supplies come up.
+VSENSE vsense_src 0 1.5
 RSENSE vsense_src vsense 10
 CSENSE vsense 0 100n
 
 * LOGIC INPUTS
-VCLK clk_src 0 pulse(0 {vddl} {t0} 1n 1n {tclk/2-1n} {tclk})
+* CLK runs through reset, as on the board, so the sequencer's flip-flops are reset on a clock edge.
+VCLK clk_src 0 pulse(0 {vddl} {t0-4*tclk} 1n 1n {tclk/2-1n} {tclk})
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddl})
 RRST rst_src rst_n 50

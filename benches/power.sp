@@ -5,9 +5,9 @@ VDCAP dcap 0 0.5
 
 .control
 save v(vdd) v(vddl) i(VDD) i(VDDL)
-tran 5n 13.2u
+tran 5n 11.7u
 let supply = -v(vdd)*i(VDD) - v(vddl)*i(VDDL)
-meas tran supply_w avg supply from=5.125u to=13.125u
+meas tran supply_w avg supply from=3.625u to=11.625u
 let power = supply_w*1000
 print power
 .endc

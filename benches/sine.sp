@@ -3,11 +3,11 @@ ERIPS sine: one period of a 25 kHz full-scale displacement through the whole cha
 
 * DISPLACEMENT
 * 40 frames make one period; two more frames come first for power-on.
-VDCAP dcap 0 sin(0 1 25k 5.125u)
+VDCAP dcap 0 sin(0 1 25k 3.625u)
 
 .control
 save v(clk) v(rst_n) v(outp) v(outn) v(dcap)
-tran 5n 45.9u
+tran 5n 44.4u
 set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(rst_n) v(outp) v(outn) v(dcap)

@@ -1,14 +1,19 @@
 ERIPS step: power-up, reset, then full-scale steps through the whole channel
 .include fixture.sp
 
+* START-UP TIME
+* RST_N is held 4.6 us after the supplies are up, so the bias, VCM and the CMFB have settled
+* when frame 0 starts.
+.param trst=5.6u t0=5.625u
+
 * DISPLACEMENT
 * Frames 0 to 4 alternate between -100 and +100 fF, frames 5 to 8 hold +100 fF.
-VDCAP dcap 0 pwl(0 -1 4.145u -1 4.146u 1 5.145u 1 5.146u -1 6.145u -1 6.146u 1 7.145u 1
-+ 7.146u -1 8.145u -1 8.146u 1)
+VDCAP dcap 0 pwl(0 -1 6.645u -1 6.646u 1 7.645u 1 7.646u -1 8.645u -1 8.646u 1 9.645u 1
++ 9.646u -1 10.645u -1 10.646u 1)
 
 .control
 save v(clk) v(rst_n) v(outp) v(outn) v(dcap)
-tran 5n 12.9u
+tran 5n 15.4u
 set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(rst_n) v(outp) v(outn) v(dcap)

@@ -5,8 +5,8 @@
 xota VDD VSS IB STP STN outp outn VCM CM1 CM1B CM2 CM2B ota
 
 * INTEGRATING CAPACITORS
-XCI1 outn STP cap_cmim w=31.885u l=31.885u  $ 1.53 pF, sets 2 VSENSE / Cint = 1.96 mV/fF before CDS and preamp
-XCI2 outp STN cap_cmim w=31.885u l=31.885u  $ matched to XCI1
+XCI1 outn STP cap_cmim w=32.605u l=32.605u  $ 1.60 pF, centres the typical gain on 5.93 mV/fF (run transfer at tt gave 6.20 with 1.53 pF)
+XCI2 outp STN cap_cmim w=32.605u l=32.605u  $ matched to XCI1
 
 * REFERENCE AND TEST CAPACITORS
 XCR1 REF STP cap_cmim w=25.765u l=25.765u  $ 1 pF, cancels the sensor's 1 pF common-mode charge

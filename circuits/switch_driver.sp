@@ -102,7 +102,7 @@ XMRL ROT rot_lo VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.6p ad=3.0p ps=16u p
 XCWROT ROT VSS cparasitic c=30f
 
 * REF DRIVE
-XIFHP sense_and_n ref_hi_p VDD VSS driver_inv wn=1u wp=2u
+XIFHP sense_and ref_hi_p VDD VSS driver_inv wn=1u wp=2u
 XIFHN ref_hi_p ref_hi_n VDD VSS driver_inv
 XIFL1 sense_or_n ref_lo_b VDD VSS driver_inv
 XIFL2 ref_lo_b ref_lo VDD VSS driver_inv
@@ -137,11 +137,14 @@ XMN out in vss vss sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*6e-7} ad={wn*6e-7} ps
 XMP out in vdd vdd sg13_hv_pmos w={wp} l=0.4u ng=1 as={wp*6e-7} ad={wp*6e-7} ps={2*wp+1.2e-6} pd={2*wp+1.2e-6}
 .ends driver_inv
 
+* The stack nodes of NAND2 and NOR2 get a small keeper so they never float. A floating stack
+* node leaves the PSP model's internal nodes singular and stops the transient.
 .subckt driver_nand2 a b out vdd vss
 XMNA out a mid vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.6p ps=1.6u pd=3.2u $ series pair, twice the inverter
 XMNB mid b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.3p ps=3.2u pd=1.6u $ series pair, twice the inverter
 XMPA out a vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XMPB out b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMPK mid b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 .ends driver_nand2
 
 .subckt driver_nor2 a b out vdd vss
@@ -149,6 +152,7 @@ XMNA out a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2
 XMNB out b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XMPA mid a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=1.2p ad=0.6p ps=5.2u pd=2.6u $ series pair, twice the inverter
 XMPB out b mid vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=1.2p ps=2.6u pd=5.2u $ series pair, twice the inverter
+XMNK mid a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 .ends driver_nor2
 
 .subckt driver_mux a b sel selb out vdd vss

@@ -136,18 +136,14 @@ def noise(run_dir):
         if name not in gains:
             raise CaptureError(f"{run_dir / 'gains.txt'}: no column '{name}'")
 
+    # The sample-and-hold takes the preamp output, so that spectrum carries every source of the
+    # SN2 configuration and sets the figure. The integrator output alone is printed beside it.
+    freq, psd = noise_psd_v2_hz(run_dir / "noise_pre.txt")
+    noise_total = measure.noise_fF(
+        freq, psd, gains["k_int"] * gains["k_pre"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
     freq, psd = noise_psd_v2_hz(run_dir / "noise_int.txt")
     noise_int = measure.noise_fF(freq, psd, gains["k_int"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
-
-    # preamp output noise, referred to the integrator output through k_pre
-    freq, psd = noise_psd_v2_hz(run_dir / "noise_pre.txt")
-    noise_pre = measure.noise_fF(
-        freq, psd, gains["k_int"] * gains["k_pre"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
-    return {
-        "noise": measure.quadrature_sum(noise_int, noise_pre),
-        "noise_int": noise_int,
-        "noise_pre": noise_pre,
-    }
+    return {"noise": noise_total, "noise_int": noise_int}
 
 
 # COMMAND LINE

@@ -103,8 +103,8 @@ def test_noise():
     noise_int = referred(cases.NOISE_INT_DENSITY, cases.NOISE_K_INT)
     noise_pre = referred(cases.NOISE_PRE_DENSITY, cases.NOISE_K_INT * cases.NOISE_K_PRE)
     assert values["noise_int"] == pytest.approx(noise_int, rel=1e-4)
-    assert values["noise_pre"] == pytest.approx(noise_pre, rel=1e-4)
-    assert values["noise"] == pytest.approx(np.hypot(noise_int, noise_pre), rel=1e-4)
+    assert values["noise"] == pytest.approx(noise_pre, rel=1e-4)
+    assert "noise_pre" not in values
 
 
 # REFUSALS

@@ -1,0 +1,122 @@
+ERIPS datasheet
+===============
+
+ERIPS converts the capacitance change of a common-rotor half bridge into a held differential
+voltage of nominally 6.0 mV/fF, one sample a microsecond. Every figure below is from a
+schematic simulation of the whole channel (sg13_hv transistors, cmim capacitors, rppd
+resistors, estimated wire loads) with its sequencer acting through co-simulation, and names the
+bench and corner that made it. Nothing here is measured on silicon or on an extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and level-shifter inputs
+   * - VSENSE
+     - reference input
+     - 1.5 V
+     - sense step; the gain is proportional to it
+   * - ROT
+     - output
+     - VSS or VSENSE
+     - rotor drive
+   * - STP, STN
+     - analog
+     - about VCM (0.37 VDD)
+     - stators, the integrator's summing nodes
+   * - OUTP, OUTN
+     - output
+     - about 2.1 V, 0.3 V swing a side
+     - held differential output, up to 5 pF each
+   * - CLK
+     - input
+     - VDDL
+     - 4 MHz, four ticks a frame
+   * - RST_N
+     - input
+     - VDDL
+     - sequencer reset, active low
+   * - TEST
+     - input
+     - VDDL
+     - test-mode request
+
+Timing
+------
+
+One frame is four ticks of CLK (1 us at 4 MHz). The first rising CLK edge after RST_N is
+released begins tick 0 of frame 0, and every rising edge after it begins the next tick. RST_N
+must be released at least 10 ns before that edge and not within 10 ns after the edge before
+it. CLK may run during reset, and must run for at least one edge while RST_N is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Ticks
+     - Channel
+     - Output
+   * - RS
+     - 0, 1
+     - integrator summing nodes at VCM, outputs shorted together; X clamped; preamp auto-zero
+     - valid (previous frame)
+   * - SN1
+     - 2
+     - integrator loop closed through Cint; X clamped; preamp auto-zero
+     - valid (previous frame)
+   * - SN2
+     - 3
+     - ROT falls and REF rises; X floats; preamp amplifies; sample-and-hold tracks
+     - moving, do not sample
+
+The output of frame n is valid from the start of frame n+1 to the start of the SN2 tick of
+frame n+1 (edges 4n+4 to 4n+7 counted from tick 0). The benches sample it 10 ns before edge
+4n+7. After power-up the channel needs about 4 us (bias, VCM and common-mode feedback) before
+its outputs settle to 0.1% of the span, so RST_N should be held that long after the supplies
+are up (step bench).
+
+Test mode
+---------
+
+While TEST is high the rotor and reference drives stand still and two 50 fF test capacitors
+inject the charge of plus or minus 50 fF of sensor change, with or without a sensor attached.
+TEST is synchronised by two flip-flops. If TEST rises between edges j-1 and j, the pattern
+starts with frame n0, the first frame with 4 n0 > j + 1: eight frames at +50 fF, then eight at
+-50 fF, repeated while TEST stays high.
+
+The tester takes one sample a frame, averages the last four samples of each half and judges
+the die by the difference of the two levels (gain: 600 mV within 8%, 552 to 648 mV) and by
+their mean referred to the input through that gain (offset within plus and minus 8 fF). A
+level is never judged alone, because a die inside the offset limit can put one level outside
+its own 8% window. The procedure is ``python3 -m erips.tester FILE``.
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Stator mismatch
+---------------
+
+The reference pair follows the cmim corner and the sensor does not, so a sensor with unequal
+stator parasitics turns the common-mode charge residue into offset. STATOR_TEXT
+
+Curves
+------
+
+.. image:: transfer.png
+
+.. image:: sine.png

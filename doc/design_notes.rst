@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of the channel, with its cause and
+the fix. Figures name the bench and corner that showed them. All runs are on schematics.
+
+Signal path
+-----------
+
+- **Gain 13% low with the reference pair idle.** The first whole-channel transfer run at tt
+  gave 5.37 mV/fF. REF sat near 0.6 V in every phase, because its pull-up was enabled from the
+  inverted step signal and fought the pull-down. With no reference charge the summing nodes
+  took the sensor's common-mode step (180 mV), which cut the sense voltage across the moving
+  plates. The pull-up now takes the true step signal; the same bench then gave 6.20 mV/fF.
+- **Gain centring.** With the reference pair working, transfer at tt gave 6.20 mV/fF against
+  the 5.93 mV/fF that leaves room for the cmim corners. Cint went from 1.53 pF to 1.60 pF.
+  The centre must be set again on the extracted integrator.
+- **Follower output stuck near 0.9 V.** The sample-and-hold's mirror diode sat on an
+  unconnected net instead of IB, so the followers' sources carried no current. Found with the
+  scratch signal chain (ideal phases, behavioural OTA) before the blocks were joined.
+- **Follower source above 0.2 V of overdrive.** The sample_hold bench gave 0.224 V at tt with
+  48/1 um. The source is now 64/1 um (0.186 V at tt, 0.209 V at ss_hot), with the mirror diode
+  scaled to keep the ratio of five. Headroom (Vsd minus Vdsat at the top of a 0.35 V swing)
+  is 0.47 V at ss_cold.
+- **Integrator reset against an OTA offset.** Tying the integrator outputs to VCM in RS lets an
+  OTA offset pull tens of microamperes out of the VCM divider. The outputs are shorted to
+  each other instead, and only the summing nodes (gates) go to VCM. Row ``inl_mismatch``
+  runs the transfer bench over mismatch samples.
+
+OTA and bias
+------------
+
+- **OTA latched at power-up in the auto-zero connection.** With empty capacitors both outputs,
+  and so both inputs, rose to VDD and cut off the PMOS pair, and the tail-steering CMFB had no
+  hold on them. Small NMOS devices from each output to VSS, gated by the CMFB node, now pull
+  the outputs down (5 uA in normal operation, milliamperes when the node rises).
+- **GBW 36.6 MHz at ss_hot** with a 1.6 pF Miller capacitor. A wider beta-multiplier device
+  gained only 1%. Cc is now 1.4 pF with the nulling resistor cut from 16 to 14 um of rppd
+  (42 MHz at ss_hot, loop bench).
+- **Start-up bench with ``uic``.** The models' internal gate nodes start empty and dragged
+  nbias to zero, so the run started from the initial condition never reached the working
+  point. The bench uses ``.ic`` without ``uic``.
+- **Loop bench operating point.** A direct unity-gain short for the auto-zero case let the
+  operating point latch with both inputs at VDD. The short goes through a bench-only 1 F, and
+  the DC paths are noiseless sources behind 1e9 H.
+
+Sequencer and switch driver
+---------------------------
+
+- **Sequencer outputs unknown in the co-simulation.** Icarus sees no falling edge of RST_N
+  when it is low from time zero, so the asynchronous reset never acted and every output stayed
+  unknown (the output bridges show 0 V). The benches now run CLK through reset, as a board
+  does, so the flip-flops are reset on a clock edge. The RTL is unchanged.
+- **A missing co-simulation file is silent.** When the path in ``sim_args`` does not exist,
+  ngspice runs on with every sequencer output at 0 V and prints no error. A transfer run then
+  gave a gain of zero. The Makefile builds build/rtl/sequencer.vvp before any bench runs, and
+  a channel bench with a dead sequencer fails its rows through its post.
+
+Sensor model
+------------
+
+- **Charge error of 17% with a behavioural capacitor.** A sensor written as a current source
+  ``ddt(C(x) V)`` gave an integrator step 17% too large under gear integration (scratch chain,
+  tt). The moving part is now a real 100 fF capacitor driven through a voltage source with the
+  sense voltage times the displacement, and a current mirror draws the same charge from the
+  rotor. With fixed capacitors in its place the integrator step matched 2 VSENSE dC / Cint.
+
+Benches and simulation time
+---------------------------
+
+- **No DC operating point for the channel.** The switched-capacitor nodes float, so the first
+  transfer run failed its operating point and ngspice's transient fallback stopped on a small
+  time step. Every channel bench now powers up from 0 V over 1 us and releases RST_N after
+  1.6 us.
+- **VSENSE still settling.** VSENSE ramped through 10 ohm into 100 nF (1 us) was 2% low four
+  microseconds after the ramp. It is now on from time zero, as a board reference is.
+- **Simulation time.** With any XSPICE device in the deck ngspice cuts trtol from 7 to 1. The
+  project sets ``xtrtol=7``, which halved the time points of the power-up. A step of 0.5 ns in
+  the ``tran`` line also capped the time step; 5 ns leaves the step to the error control.
+  ``reltol`` of 3e-4 gave the same output as 1e-4 within 8 uV at 30% fewer time points, where
+  1e-3 moved it by 0.4 mV (one frame at tt, scratch run).
+- **Noise referred twice.** The integrator-output estimate counted wideband noise that the
+  preamp filters, and adding the preamp-output estimate to it counted the integrator twice.
+  The figure is now the preamp-output estimate alone, referred through both gains; the
+  integrator-output estimate is printed beside it as ``noise_int``.

@@ -1,0 +1,69 @@
+"""Draws the datasheet's curves (doc/*.png) from the captures of a sign-off run.
+
+Run from the project's root after `make check`: python3 doc/plots.py [RUN_FOLDER]
+The default folder is build/signoff/erips/spec, where `signoff run` leaves each bench's runs.
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from erips import capture, measure
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def corner_frames(runs, bench, corner):
+    path = runs / bench / corner / "capture.txt"
+    return capture.frames(capture.read_table(path)) if path.exists() else None
+
+
+def transfer_plot(runs, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner in CORNERS:
+        frames = corner_frames(runs, "transfer", corner)
+        if frames is None:
+            continue
+        dc, mV = frames.dc_fF[1::2], frames.out_mV[1::2]
+        gain, intercept = np.polyfit(dc, mV, 1)
+        top.plot(dc, mV, "o-", label=f"{corner}, {gain:.3f} mV/fF")
+        bottom.plot(dc, 100 * (mV - (gain * dc + intercept)) / (gain * (dc.max() - dc.min())), "o-", label=corner)
+    top.set_ylabel("OUTP - OUTN (mV)")
+    top.legend(fontsize=8)
+    top.grid(True)
+    bottom.set_xlabel("sensor change dC (fF)")
+    bottom.set_ylabel("deviation from line (% of span)")
+    bottom.grid(True)
+    figure.suptitle("Transfer, schematic, transfer bench")
+    figure.tight_layout()
+    figure.savefig(out / "transfer.png", dpi=90)
+
+
+def sine_plot(runs, out):
+    frames = corner_frames(runs, "sine", "tt")
+    if frames is None:
+        return
+    mV = frames.out_mV[-40:]
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(np.arange(len(mV)), mV, "o-")
+    axis.set_xlabel("frame (1 us)")
+    axis.set_ylabel("OUTP - OUTN (mV)")
+    axis.set_title(f"25 kHz full-scale sine at tt, schematic, SINAD {measure.sinad_db(mV, 1e6, 25e3):.1f} dB")
+    axis.grid(True)
+    figure.tight_layout()
+    figure.savefig(out / "sine.png", dpi=90)
+
+
+def main():
+    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/erips/spec")
+    out = Path("doc")
+    transfer_plot(runs, out)
+    sine_plot(runs, out)
+
+
+if __name__ == "__main__":
+    main()
