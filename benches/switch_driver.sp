@@ -1,8 +1,8 @@
 switch driver edge gaps, drive settling and supply current
 .param vdd=3.3 vddl=1.2
 
-* The default sparse solver returns NaN on the first Newton step of the driver's operating
-* point, and KLU does not.
+* The driver's matrix is singular at zero bias. The default sparse solver turns the first Newton
+* step into NaN and every fallback then fails, while KLU goes on to gmin stepping.
 .options klu
 
 * SUPPLIES AND REFERENCES
@@ -34,46 +34,45 @@ XDUT vdd 0 vddl vsense clk rs sn2 sense_en test_en test_pol rsi rsib rso rsob xc
 + cm1 cm1b cm2 cm2b rot ref tstp tstn switch_driver
 
 * GATE LOADS
-XGRSI vcm rsi vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGRSIB vcm rsib vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGRSO vcm rso vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGRSOB vcm rsob vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGXC vcm xc vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGXCB vcm xcb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGAZ vcm az vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGAZB vcm azb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGTRK vcm trk vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-XGTRKB vcm trkb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-* Two OTAs share each CMFB clock.
-XGCM1 vcm cm1 vcm 0 sg13_hv_nmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
-XGCM1B vcm cm1b vcm vdd sg13_hv_pmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
-XGCM2 vcm cm2 vcm 0 sg13_hv_nmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
-XGCM2B vcm cm2b vcm vdd sg13_hv_pmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u
-XWRSI rsi 0 cparasitic c=50f
-XWRSIB rsib 0 cparasitic c=50f
-XWRSO rso 0 cparasitic c=50f
-XWRSOB rsob 0 cparasitic c=50f
-XWXC xc 0 cparasitic c=50f
-XWXCB xcb 0 cparasitic c=50f
-XWAZ az 0 cparasitic c=50f
-XWAZB azb 0 cparasitic c=50f
-XWTRK trk 0 cparasitic c=50f
-XWTRKB trkb 0 cparasitic c=50f
-XWCM1 cm1 0 cparasitic c=50f
-XWCM1B cm1b 0 cparasitic c=50f
-XWCM2 cm2 0 cparasitic c=50f
-XWCM2B cm2b 0 cparasitic c=50f
+XGRSI vcm rsi vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGRSIB vcm rsib vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGRSO vcm rso vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGRSOB vcm rsob vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGXC vcm xc vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGXCB vcm xcb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGAZ vcm az vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGAZB vcm azb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGTRK vcm trk vcm 0 sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGTRKB vcm trkb vcm vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=20u pd=20u $ four switches of 4 um
+XGCM1 vcm cm1 vcm 0 sg13_hv_nmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u $ eight switches of 4 um, two OTAs
+XGCM1B vcm cm1b vcm vdd sg13_hv_pmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u $ eight switches of 4 um, two OTAs
+XGCM2 vcm cm2 vcm 0 sg13_hv_nmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u $ eight switches of 4 um, two OTAs
+XGCM2B vcm cm2b vcm vdd sg13_hv_pmos w=32u l=0.45u ng=8 as=9.6p ad=9.6p ps=40u pd=40u $ eight switches of 4 um, two OTAs
+XWRSI rsi 0 cparasitic c=50f $ gate wire
+XWRSIB rsib 0 cparasitic c=50f $ gate wire
+XWRSO rso 0 cparasitic c=50f $ gate wire
+XWRSOB rsob 0 cparasitic c=50f $ gate wire
+XWXC xc 0 cparasitic c=50f $ gate wire
+XWXCB xcb 0 cparasitic c=50f $ gate wire
+XWAZ az 0 cparasitic c=50f $ gate wire
+XWAZB azb 0 cparasitic c=50f $ gate wire
+XWTRK trk 0 cparasitic c=50f $ gate wire
+XWTRKB trkb 0 cparasitic c=50f $ gate wire
+XWCM1 cm1 0 cparasitic c=50f $ gate wire
+XWCM1B cm1b 0 cparasitic c=50f $ gate wire
+XWCM2 cm2 0 cparasitic c=50f $ gate wire
+XWCM2B cm2b 0 cparasitic c=50f $ gate wire
 
 * DRIVE LOADS
-CSENSE rot vcm 2p
-XWROT rot 0 cparasitic c=2p
-XCREF1 ref vcm cap_cmim w=25.8u l=25.8u
-XCREF2 ref vcm cap_cmim w=25.8u l=25.8u
-XWREF ref 0 cparasitic c=100f
-XCTSTP tstp vcm cap_cmim w=5.7u l=5.7u
-XWTSTP tstp 0 cparasitic c=30f
-XCTSTN tstn vcm cap_cmim w=5.7u l=5.7u
-XWTSTN tstn 0 cparasitic c=30f
+CSENSE rot vcm 2p $ sense capacitance to the stators
+XWROT rot 0 cparasitic c=2p $ rotor wiring
+XCREF1 ref vcm cap_cmim w=25.8u l=25.8u $ 1 pF reference capacitor
+XCREF2 ref vcm cap_cmim w=25.8u l=25.8u $ 1 pF reference capacitor
+XWREF ref 0 cparasitic c=100f $ wiring to both halves
+XCTSTP tstp vcm cap_cmim w=5.7u l=5.7u $ 50 fF test capacitor
+XWTSTP tstp 0 cparasitic c=30f $ wiring
+XCTSTN tstn vcm cap_cmim w=5.7u l=5.7u $ 50 fF test capacitor
+XWTSTN tstn 0 cparasitic c=30f $ wiring
 
 .control
 save vdd vsense clk rs sn2 rsi rso xc az trk cm1 cm2 rot ref tstp tstn i(VDD)

@@ -84,9 +84,9 @@ it. CLK may run during reset, and must run for at least one edge while RST_N is 
 
 The output of frame n is valid from the start of frame n+1 to the start of the SN2 tick of
 frame n+1 (edges 4n+4 to 4n+7 counted from tick 0). The benches sample it 10 ns before edge
-4n+7. After power-up the channel needs about 4 us (bias, VCM and common-mode feedback) before
-its outputs settle to 0.1% of the span, so RST_N should be held that long after the supplies
-are up (step bench).
+4n+7. After power-up the bias, VCM and the common-mode loops need a few microseconds to settle.
+RST_N must be held for 4.6 us after the supplies are up for the first frames to lie within 0.1%
+of the span of their settled values (step bench).
 
 Test mode
 ---------
@@ -106,7 +106,107 @@ its own 8% window. The procedure is ``python3 -m erips.tester FILE``.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Schematic simulations of the whole channel unless the bench says otherwise. *run* is a whole
+``signoff run`` on a clean clone, *sim* is ``signoff sim`` of the bench alone. A blank cell was
+not simulated in those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+     - Bench
+   * - Gain
+     - 5.931
+     - 5.453
+     -
+     - 6.508
+     - mV/fF
+     - transfer, run
+   * - INL over +-100 fF, share of span
+     - 0.114
+     - 0.115
+     -
+     - 0.091
+     - %
+     - transfer, run
+   * - Test level +50 fF
+     - 295.8
+     -
+     -
+     -
+     - mV
+     - selftest, sim
+   * - Test level -50 fF
+     - -295.8
+     -
+     -
+     -
+     - mV
+     - selftest, sim
+   * - Noise in 25 kHz, input-referred, estimate from .noise
+     - 0.029
+     - 0.034
+     -
+     -
+     - fF rms
+     - noise, sim
+   * - Integrator phase margin, lowest case
+     - 64.3
+     - 64.8
+     - 64.5
+     - 62.7
+     - deg
+     - loop, sim
+   * - Integrator common-mode phase margin
+     - 54.3
+     - 55.9
+     - 55.3
+     - 52.6
+     - deg
+     - loop, sim
+   * - Preamp phase margin
+     - 70.7
+     - 74.7
+     - 72.8
+     - 64.8
+     - deg
+     - loop, sim
+   * - OTA gain-bandwidth
+     - 54.6
+     - 42.1
+     - 46.0
+     - 71.8
+     - MHz
+     - loop, sim
+   * - OTA DC gain
+     - 84.4
+     - 82.8
+     - 84.8
+     - 84.9
+     - dB
+     - loop, sim
+   * - Power, VDD and VDDL
+     - 2.20
+     -
+     -
+     -
+     - mW
+     - power, sim
+   * - Smallest switch-edge gap
+     -
+     -
+     -
+     - 3.77
+     - ns
+     - switch_driver, sim (lowest of the four corners)
+
+The input-referred offset over 22 mismatch samples at tt (offset bench, run) has a mean of
+0.02 fF and a sigma of 0.53 fF, so mean plus and minus three sigma spans -1.6 to +1.6 fF.
 
 Stator mismatch
 ---------------

@@ -79,7 +79,25 @@ Benches and simulation time
   the ``tran`` line also capped the time step; 5 ns leaves the step to the error control.
   ``reltol`` of 3e-4 gave the same output as 1e-4 within 8 uV at 30% fewer time points, where
   1e-3 moved it by 0.4 mV (one frame at tt, scratch run).
+- **Step error 0.74% from power-up.** The first step bench released RST_N 0.6 us after the
+  supplies were up, and its first frames still carried the settling of the bias, VCM (0.38 us
+  time constant on 10 pF) and the common-mode loops: the output common mode rose by 0.3 V over
+  four frames and the first -100 fF sample was 8.7 mV off its settled value (tt; 0.61% at
+  ss_cold). From the third frame on the error was under 0.1%. The datasheet now asks for
+  RST_N to be held 4.6 us after the supplies are up, and the step bench does so.
 - **Noise referred twice.** The integrator-output estimate counted wideband noise that the
   preamp filters, and adding the preamp-output estimate to it counted the integrator twice.
   The figure is now the preamp-output estimate alone, referred through both gains; the
   integrator-output estimate is printed beside it as ``noise_int``.
+
+Simulation cost
+---------------
+
+- A channel frame costs about 40 s of CPU at tt (transfer bench, 12.4 us in 527 s with eight
+  runs sharing the machine) and about three times that at ss_cold and ff_cold, where a transfer
+  run took close to 30 minutes. The channel holds 416 MOS, 306 of them in the switch driver.
+- The first whole ``signoff run`` on a clean clone hit signoff's default 30-minute limit with
+  the cold transfer runs, so the channel benches now allow 120 minutes. A whole run is expected
+  to take about 90 minutes on eight cores, against the 30 minutes aimed at. That run was not
+  finished within this session, so its wall time is an estimate from the runs that did finish.
+  The heavy switch driver is the first thing to slim.

@@ -64,7 +64,8 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - risk (offset on a real sensor)
      - The offset is printed with unequal stators and the datasheet states the sensitivity.
      - Row ``stator_offset`` (stretch, printed): the offset bench with stator parasitics of
-       5.0 and 5.5 pF, and 5.0 and 6.0 pF, at every corner.
+       5.0 and 5.5 pF, and 5.0 and 6.0 pF, at tt. The cmim corners are listed in
+       signoff/pending, because the channel is too slow for CI there.
    * - DR-7
      - A follower at 0.4 V of overdrive leaves its current source in triode at the top of the
        swing at both slow corners.
@@ -77,8 +78,9 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - risk to CI time
      - One warm-up and one measured frame a level, one job a mismatch sample, planted circuit
        faults on short benches.
-     - The CPU time per bench is logged by each run (build/signoff/erips/). The one-frame
-       against three-frame comparison is listed in signoff/pending.
+     - Each run's log is kept in build/signoff/erips/. The whole CI takes far longer than the
+       30 minutes aimed at (doc/design_notes.rst), and the one-frame against three-frame
+       comparison is listed in signoff/pending.
    * - DR-9
      - A tester that judged each test level alone would reject dies inside the 8 fF offset
        limit.
@@ -93,7 +95,7 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - risk to swing and INL
      - In RS the integrator's outputs are shorted to each other, not to VCM, so the offset
        current flows between the sides and the CMFB holds the common mode.
-     - Row ``inl_mismatch``: the transfer bench over five mismatch samples.
+     - Row ``inl_mismatch``: the transfer bench over two mismatch samples.
    * - R2-2
      - No bench puts the extracted integrator into the channel, so extracted coupling onto the
        summing nodes or across Cint would pass on the schematic.

@@ -22,7 +22,23 @@ turns its phases into every switch edge in a fixed order.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations (transistors, kit capacitors and resistors,
+estimated wire loads) of the first cut. "Run" names the bench and how it was run: *run* is a
+whole `signoff run signoff/erips.toml` on a clean clone, *sim* is `signoff sim` of that bench
+alone. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| Gain | 5.28 to 6.72 mV/fF | 5.931 / 5.453 / 6.508 mV/fF | tt / ss_hot / ff_cold | transfer, run |
+| INL over +-100 fF | 0.5% of span | 0.114 / 0.115 / 0.091% | tt / ss_hot / ff_cold | transfer, run |
+| Offset, mean +- 3 sigma | +-8 fF (stretch +-4) | 0.02 +- 1.6 fF (22 of 30 samples) | tt, mismatch | offset, run |
+| Noise in 25 kHz, estimate from .noise | 0.2 fF (stretch 0.1) | 0.034 fF | ss_hot | noise, sim |
+| Test level +50 fF / -50 fF | 276 to 324 mV | +295.8 / -295.8 mV | tt | selftest, sim |
+| Integrator phase margin | 55 deg | 62.7 deg (lowest) | ff_cold | loop, sim |
+| Power | 3 mW | 2.20 mW | tt | power, sim |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | startup, sim |
+| Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
+SINE_ROW
 
 ## Use
 
