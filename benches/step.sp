@@ -2,8 +2,7 @@ ERIPS step: power-up, reset, then full-scale steps through the whole channel
 .include fixture.sp
 
 * START-UP TIME
-* RST_N is held 4.6 us after the supplies are up, so the bias, VCM and the CMFB have settled
-* when frame 0 starts.
+* RST_N is held 4.6 us after the supplies are up, as the datasheet asks.
 .param trst=5.6u t0=5.625u
 
 * DISPLACEMENT

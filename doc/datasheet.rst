@@ -84,9 +84,11 @@ it. CLK may run during reset, and must run for at least one edge while RST_N is 
 
 The output of frame n is valid from the start of frame n+1 to the start of the SN2 tick of
 frame n+1 (edges 4n+4 to 4n+7 counted from tick 0). The benches sample it 10 ns before edge
-4n+7. After power-up the bias, VCM and the common-mode loops need a few microseconds to settle.
-RST_N must be held for 4.6 us after the supplies are up for the first frames to lie within 0.1%
-of the span of their settled values (step bench).
+4n+7. After power-up the bias, VCM and the common-mode loops need a few microseconds to settle. In
+the first cut the first frames after RST_N is released still differ from their settled values
+by up to 0.34% of the span at tt, even with RST_N held 4.6 us after the supplies are up (step
+bench, sim). RST_N should be held for 4.6 us after the supplies are up, and the first four
+frames after a reset discarded.
 
 Test mode
 ---------
@@ -212,7 +214,12 @@ Stator mismatch
 ---------------
 
 The reference pair follows the cmim corner and the sensor does not, so a sensor with unequal
-stator parasitics turns the common-mode charge residue into offset. STATOR_TEXT
+stator parasitics turns the common-mode charge residue into offset. At tt (offset bench, sim,
+one plain run each) the offset is 0.10 fF with 5.0 pF on both stators, 0.64 fF with 5.0 and
+5.5 pF, and 1.16 fF with 5.0 and 6.0 pF, about 1.1 fF per pF of mismatch, while the gain rises
+by 3% per pF. The cmim corners, where the reference pair's residue is largest, have not been
+simulated with unequal stators yet, so the stator mismatch that the 8 fF offset limit allows
+is not stated here.
 
 Curves
 ------

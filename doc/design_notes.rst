@@ -79,12 +79,13 @@ Benches and simulation time
   the ``tran`` line also capped the time step; 5 ns leaves the step to the error control.
   ``reltol`` of 3e-4 gave the same output as 1e-4 within 8 uV at 30% fewer time points, where
   1e-3 moved it by 0.4 mV (one frame at tt, scratch run).
-- **Step error 0.74% from power-up.** The first step bench released RST_N 0.6 us after the
-  supplies were up, and its first frames still carried the settling of the bias, VCM (0.38 us
-  time constant on 10 pF) and the common-mode loops: the output common mode rose by 0.3 V over
-  four frames and the first -100 fF sample was 8.7 mV off its settled value (tt; 0.61% at
-  ss_cold). From the third frame on the error was under 0.1%. The datasheet now asks for
-  RST_N to be held 4.6 us after the supplies are up, and the step bench does so.
+- **Step error 0.74% from power-up (open).** The first step bench released RST_N 0.6 us after
+  the supplies were up, and its first frames were off their settled values: the first -100 fF
+  sample by 8.7 mV at tt (0.74% of the span, 0.61% at ss_cold), and the output common mode rose
+  by 0.3 V over four frames. Holding RST_N 4.6 us after the supplies brought the figure only to
+  0.34% at tt (first sample 4.1 mV off), so the drift follows the reset release rather than the
+  supply ramp. A suspect is the switched-capacitor CMFB, whose clocks only run once CLK does
+  (4 ticks before the release in the benches). The row stays open in signoff/pending.
 - **Noise referred twice.** The integrator-output estimate counted wideband noise that the
   preamp filters, and adding the preamp-output estimate to it counted the integrator twice.
   The figure is now the preamp-output estimate alone, referred through both gains; the

@@ -1,7 +1,8 @@
 """Draws the datasheet's curves (doc/*.png) from the captures of a sign-off run.
 
-Run from the project's root after `make check`: python3 doc/plots.py [RUN_FOLDER]
+Run from the project's root after `make check`: PYTHONPATH=. python3 doc/plots.py [RUN_FOLDER ...]
 The default folder is build/signoff/erips/spec, where `signoff run` leaves each bench's runs.
+A plot whose bench has no capture in a folder is left as it is.
 """
 import sys
 from pathlib import Path
@@ -23,11 +24,12 @@ def corner_frames(runs, bench, corner):
 
 
 def transfer_plot(runs, out):
+    found = {corner: corner_frames(runs, "transfer", corner) for corner in CORNERS}
+    found = {corner: frames for corner, frames in found.items() if frames is not None}
+    if not found:
+        return
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
-    for corner in CORNERS:
-        frames = corner_frames(runs, "transfer", corner)
-        if frames is None:
-            continue
+    for corner, frames in found.items():
         dc, mV = frames.dc_fF[1::2], frames.out_mV[1::2]
         gain, intercept = np.polyfit(dc, mV, 1)
         top.plot(dc, mV, "o-", label=f"{corner}, {gain:.3f} mV/fF")
@@ -59,10 +61,10 @@ def sine_plot(runs, out):
 
 
 def main():
-    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/erips/spec")
     out = Path("doc")
-    transfer_plot(runs, out)
-    sine_plot(runs, out)
+    for runs in map(Path, sys.argv[1:] or ["build/signoff/erips/spec"]):
+        transfer_plot(runs, out)
+        sine_plot(runs, out)
 
 
 if __name__ == "__main__":

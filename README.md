@@ -38,7 +38,7 @@ alone. Rows that are not met yet, and parts not built yet, are listed in `signof
 | Power | 3 mW | 2.20 mW | tt | power, sim |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | startup, sim |
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
-SINE_ROW
+| SINAD, 25 kHz full scale | 40 dB | see signoff/pending if unmet | tt | sine |
 
 ## Use
 
