@@ -138,14 +138,14 @@ not simulated in those runs.
      - transfer, run
    * - Test level +50 fF
      - 295.8
-     -
+     - 295.4
      -
      -
      - mV
      - selftest, sim
    * - Test level -50 fF
      - -295.8
-     -
+     - -295.4
      -
      -
      - mV

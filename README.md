@@ -33,11 +33,12 @@ alone. Rows that are not met yet, and parts not built yet, are listed in `signof
 | INL over +-100 fF | 0.5% of span | 0.114 / 0.115 / 0.091% | tt / ss_hot / ff_cold | transfer, run |
 | Offset, mean +- 3 sigma | +-8 fF (stretch +-4) | 0.02 +- 1.6 fF (22 of 30 samples) | tt, mismatch | offset, run |
 | Noise in 25 kHz, estimate from .noise | 0.2 fF (stretch 0.1) | 0.034 fF | ss_hot | noise, sim |
-| Test level +50 fF / -50 fF | 276 to 324 mV | +295.8 / -295.8 mV | tt | selftest, sim |
+| Test level +50 fF / -50 fF | 276 to 324 mV | +295.8 / -295.8 mV, +295.4 / -295.4 mV | tt, ss_hot | selftest, sim |
 | Integrator phase margin | 55 deg | 62.7 deg (lowest) | ff_cold | loop, sim |
 | Power | 3 mW | 2.20 mW | tt | power, sim |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | startup, sim |
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
+| Step error, first sample after a full-scale step | 0.1% of span | 0.34%, unmet | tt | step, sim |
 | SINAD, 25 kHz full scale | 40 dB | see signoff/pending if unmet | tt | sine |
 
 ## Use
