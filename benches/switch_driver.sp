@@ -1,9 +1,9 @@
 switch driver edge gaps, drive settling and supply current
 .param vdd=3.3 vddl=1.2
 
-* The driver's matrix is singular at zero bias. The default sparse solver turns the first Newton
-* step into NaN and every fallback then fails, while KLU goes on to gmin stepping.
-.options klu
+* The driver's matrix is singular at zero bias, where the first Newton step of the operating point
+* returns NaN and every fallback after it fails. Starting with gmin stepping avoids it.
+.options noopiter
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}

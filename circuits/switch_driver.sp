@@ -56,9 +56,9 @@ XIRSO rso_n rso_in VDD VSS driver_inv
 XORSO rso_in RSO RSOB VDD VSS driver_output
 
 * STEP BREAK AND MAKE
-* step_or moves first on either edge and opens the switches that are on; step_and follows and
+* On either edge step_or moves first and opens the switches that are on. step_and follows and
 * closes the new ones.
-XDLATE step step_late VDD VSS driver_delay rl=6u $ about 1 ns of dead time for the drives at ff, -40 C
+XDLATE step step_late VDD VSS driver_delay rl=6u $ at least 1 ns of dead time for the drives at ff, -40 C
 XNOR step step_late step_nor VDD VSS driver_nor2
 XIOR step_nor step_or VDD VSS driver_inv wn=1u wp=2u $ fans out to six gates and the delay line
 XNAND step step_late step_nand VDD VSS driver_nand2

@@ -1,4 +1,4 @@
-// Frame sequencer of the ERIPS readout: phase ticks, TEST synchroniser and test pattern.
+// Frame sequencer for the ERIPS readout, with the TEST synchroniser and the test pattern.
 `timescale 1ns/1ps
 
 module sequencer (

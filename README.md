@@ -39,7 +39,7 @@ alone. Rows that are not met yet, and parts not built yet, are listed in `signof
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | startup, sim |
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
 | Step error, first sample after a full-scale step | 0.1% of span | 0.34%, unmet | tt | step, sim |
-| SINAD, 25 kHz full scale | 40 dB | see signoff/pending if unmet | tt | sine |
+| SINAD, 25 kHz full scale | 40 dB | run not finished yet | tt | sine |
 
 ## Use
 
