@@ -1,7 +1,7 @@
 * DEFAULTS
 * Every bench powers up from 0 V, because the channel has no well-defined DC operating point
 * (its switched-capacitor nodes float) and ngspice's fallback leaves latches undecided.
-* CLK rises first at t0, after RST_N is released at trst, so the edge at t0 begins tick 0.
+* RST_N is released at trst, just before the CLK edge at t0, so that edge begins tick 0.
 .param vdd=3.3 vddl=1.2 tramp=1u
 .param tclk=250n t0=1.625u trst=1.6u ttest=50n testhigh=0
 .param cstp=5p cstn=5p

@@ -6,7 +6,7 @@ AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(TEST VSS)] [clk_d rst_n_d test_d] sequencer
 
 * LOGIC
 * The delay stands in for the clock-to-output time of a kit flip-flop. The outputs stay low
-* until the first input edge reaches the logic, so a testbench starts CLK at time zero.
+* until the first input edge reaches the logic, so a testbench runs CLK through reset.
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=200p
 ALOGIC [clk_d rst_n_d test_d] [rs_d sn2_d sense_en_d test_en_d test_pol_d] sequencer_rtl
 

@@ -51,6 +51,17 @@ Sequencer and switch driver
   when it is low from time zero, so the asynchronous reset never acted and every output stayed
   unknown (the output bridges show 0 V). The benches now run CLK through reset, as a board
   does, so the flip-flops are reset on a clock edge. The RTL is unchanged.
+- **Delay cell inverted its input.** The first delay cell had three inversions. The output
+  inverter was dropped.
+- **Transient stopped with "timestep too small" in two of four corners** (switch_driver bench).
+  The stack nodes of the NAND2 and NOR2 gates floated when both series devices were off, which
+  left the PSP model's internal nodes singular. A minimum-size keeper on each stack node fixed it.
+- **Operating point of the driver alone failed with the default solver.** At zero bias the first
+  Newton step returned NaN. The switch_driver bench sets ``noopiter``, so it starts with gmin
+  stepping. The channel benches power up from 0 V and do not need it.
+- **Drive dead time only 0.2 ns at ff_cold** with a four-inverter delay. A short RC delay cell
+  gives at least 1.3 ns. That pushed the gap from the track switch opening to the drives
+  returning to 12.2 ns at ss_hot, so the delay after TRK was halved (9.9 ns now).
 - **A missing co-simulation file is silent.** When the path in ``sim_args`` does not exist,
   ngspice runs on with every sequencer output at 0 V and prints no error. A transfer run then
   gave a gain of zero. The Makefile builds build/rtl/sequencer.vvp before any bench runs, and
