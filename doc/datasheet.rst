@@ -103,7 +103,13 @@ The tester takes one sample a frame, averages the last four samples of each half
 the die by the difference of the two levels (gain: 600 mV within 8%, 552 to 648 mV) and by
 their mean referred to the input through that gain (offset within plus and minus 8 fF). A
 level is never judged alone, because a die inside the offset limit can put one level outside
-its own 8% window. The procedure is ``python3 -m erips.tester FILE``.
+its own 8% window.
+
+The procedure takes one capture file for each test condition, for example
+``python3 -m erips.tester tt.txt vdd_low.txt vdd_high.txt``. It prints the levels, gain, offset
+and verdict of each capture with its file name, then one overall line. The die passes only if
+every capture passes, and the overall line names the worst capture and why. A capture that is
+missing, empty or unreadable fails the die and is named.
 
 Characteristics
 ---------------

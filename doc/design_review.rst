@@ -110,3 +110,15 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - The first rising CLK edge after RST_N is released begins tick 0 (datasheet, timing).
        The benches sample by counting CLK edges from that edge only.
      - pytest frame-timing cases (tests/test_capture.py); every channel bench's post.
+   * - R3-4
+     - The tester procedure judged one capture only, so a die tested at several conditions
+       (for example its supply corners) could pass on a good capture while another failed, and
+       no case had unequal results in either order.
+     - blocks a required test
+     - The procedure judges every capture it is given and reports each. The die passes only if
+       every capture passes, and the overall line names the worst: the failing capture farthest
+       outside its window, or for a pass the one with the least margin. A missing, empty or
+       garbled capture fails the whole die and is named.
+     - pytest (tests/test_tester.py): a good against a failing capture, two passing captures
+       with unequal margins and two failing ones, each in both orders; one capture good and
+       the other missing, empty or garbled, in both orders; the command with several files.

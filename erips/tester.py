@@ -1,3 +1,4 @@
+import math
 import sys
 from dataclasses import dataclass
 
@@ -24,6 +25,57 @@ class Verdict:
     level_neg_mV: float
     passed: bool
     reason: str
+
+    @property
+    def difference_mV(self):
+        return self.level_pos_mV - self.level_neg_mV
+
+    @property
+    def gain_margin(self):
+        """Part of the gain window left: 1 at 600 mV, 0 at either edge, negative outside."""
+        return 1 - abs(self.difference_mV / NOMINAL_DIFFERENCE_MV - 1) / GAIN_TOLERANCE
+
+    @property
+    def offset_margin(self):
+        return 1 - abs(self.offset_fF) / OFFSET_LIMIT_FF
+
+    @property
+    def margin(self):
+        """The smaller margin; a gain error and an offset compare as parts of their own windows."""
+        margin = min(self.gain_margin, self.offset_margin)
+        if self.difference_mV <= 0 or math.isnan(margin):
+            return -math.inf
+        return margin
+
+    def margin_text(self):
+        if self.gain_margin <= self.offset_margin:
+            return f"level difference {self.difference_mV:.1f} mV, {self.gain_margin:.0%} of the gain window left"
+        return f"offset {self.offset_fF:+.2f} fF, {self.offset_margin:.0%} of the offset window left"
+
+
+@dataclass(frozen=True)
+class DieVerdict:
+    names: tuple
+    verdicts: tuple
+
+    @property
+    def passed(self):
+        return all(verdict.passed for verdict in self.verdicts)
+
+    @property
+    def worst(self):
+        """Index of the failing capture with the least margin, or of the passing one if none fails."""
+        return min(range(len(self.verdicts)),
+                   key=lambda index: (self.verdicts[index].passed, self.verdicts[index].margin))
+
+    @property
+    def reason(self):
+        name = self.names[self.worst]
+        verdict = self.verdicts[self.worst]
+        if self.passed:
+            return f"least margin in {name}: {verdict.margin_text()}"
+        failed = sum(not verdict.passed for verdict in self.verdicts)
+        return f"worst capture {name}: {verdict.reason} ({failed} of {len(self.verdicts)} failing)"
 
 
 def half_level_mV(samples_mV, name):
@@ -64,42 +116,108 @@ def judge(pos_mV, neg_mV):
     return Verdict(gain, offset, level_pos, level_neg, not faults, reason)
 
 
+def judge_all(captures, names=None):
+    """Judges one die from its captures, one (pos_mV, neg_mV) pair per test condition.
+
+    The die passes only if every capture passes. A capture that can't be judged (None, a
+    half too short or not finite) raises TesterError with its name and is never skipped.
+    """
+    captures = list(captures)
+    if names is None:
+        names = [f"capture {number}" for number in range(1, len(captures) + 1)]
+    names = [str(name) for name in names]
+    if not captures:
+        raise TesterError("no capture to judge")
+    if len(names) != len(captures):
+        raise TesterError(f"{len(names)} names for {len(captures)} captures")
+
+    verdicts = []
+    for name, capture in zip(names, captures):
+        try:
+            if capture is None:
+                raise TesterError("no capture")
+            pos_mV, neg_mV = capture
+            verdicts.append(judge(pos_mV, neg_mV))
+        except (TypeError, ValueError) as error:
+            raise TesterError(f"{name}: {error}") from None
+    return DieVerdict(tuple(names), tuple(verdicts))
+
+
 # COMMAND LINE
 
 def read_samples(path):
     """Samples of a tester capture: one line per frame, 'pos' or 'neg' and the sample in mV."""
     halves = {"pos": [], "neg": []}
-    with open(path) as capture:
-        for number, line in enumerate(capture, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                if len(fields) != 2 or fields[0] not in halves:
-                    raise ValueError
-                halves[fields[0]].append(float(fields[1]))
-            except ValueError:
-                raise TesterError(f"{path} line {number}: expected 'pos' or 'neg' and a sample in mV") from None
+    try:
+        with open(path) as capture:
+            for number, line in enumerate(capture, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                try:
+                    if len(fields) != 2 or fields[0] not in halves:
+                        raise ValueError
+                    halves[fields[0]].append(float(fields[1]))
+                except ValueError:
+                    raise TesterError(f"{path} line {number}: expected 'pos' or 'neg' and a sample in mV") from None
+    except OSError as error:
+        raise TesterError(f"{path}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise TesterError(f"{path}: not a text file ({error.reason} at byte {error.start})") from None
+    if not halves["pos"] and not halves["neg"]:
+        raise TesterError(f"{path}: no samples")
     return halves["pos"], halves["neg"]
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m erips.tester FILE", file=sys.stderr)
-        return 2
+def read_and_judge(path):
+    pos_mV, neg_mV = read_samples(path)
     try:
-        verdict = judge(*read_samples(argv[0]))
-    except (OSError, UnicodeDecodeError, TesterError) as error:
-        print(f"erips.tester: {error}", file=sys.stderr)
+        return judge(pos_mV, neg_mV)
+    except TesterError as error:
+        raise TesterError(f"{path}: {error}") from None
+
+
+def capture_lines(verdict, prefix=""):
+    return [
+        f"{prefix}level_pos = {verdict.level_pos_mV:.2f} mV",
+        f"{prefix}level_neg = {verdict.level_neg_mV:.2f} mV",
+        f"{prefix}gain = {verdict.gain_mV_per_fF:.4f} mV/fF",
+        f"{prefix}offset = {verdict.offset_fF:+.3f} fF",
+        f"{prefix}{'PASS' if verdict.passed else 'FAIL'}: {verdict.reason}",
+    ]
+
+
+def main(argv=None):
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        print("usage: python3 -m erips.tester FILE [FILE ...]", file=sys.stderr)
         return 2
 
-    print(f"level_pos = {verdict.level_pos_mV:.2f} mV")
-    print(f"level_neg = {verdict.level_neg_mV:.2f} mV")
-    print(f"gain = {verdict.gain_mV_per_fF:.4f} mV/fF")
-    print(f"offset = {verdict.offset_fF:+.3f} fF")
-    print(f"{'PASS' if verdict.passed else 'FAIL'}: {verdict.reason}")
-    return 0 if verdict.passed else 1
+    # every file is read before anything is printed, so each bad one is named and none is skipped
+    verdicts, errors = [], []
+    for path in paths:
+        try:
+            verdicts.append(read_and_judge(path))
+        except TesterError as error:
+            errors.append(str(error))
+    if errors:
+        for error in errors:
+            print(f"erips.tester: {error}", file=sys.stderr)
+        if len(paths) > 1:
+            print(f"erips.tester: die not judged, {len(errors)} of {len(paths)} captures unusable", file=sys.stderr)
+        return 2
+
+    # A single capture prints without file names and its verdict is the last line, as before,
+    # so scripts that read one capture's figures keep working.
+    if len(paths) == 1:
+        print("\n".join(capture_lines(verdicts[0])))
+        return 0 if verdicts[0].passed else 1
+
+    die = DieVerdict(tuple(paths), tuple(verdicts))
+    for path, verdict in zip(paths, verdicts):
+        print("\n".join(capture_lines(verdict, f"{path}: ")))
+    print(f"{'PASS' if die.passed else 'FAIL'}: {die.reason}")
+    return 0 if die.passed else 1
 
 
 if __name__ == "__main__":

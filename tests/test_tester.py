@@ -8,6 +8,7 @@ import pytest
 from erips import tester
 
 ROOT = Path(__file__).resolve().parents[1]
+TESTER_CASES = ROOT / "tests" / "cases" / "tester"
 SETTLING_MV = np.array([60.0, 6.0, 0.5, 0.0, 0.0, 0.0, 0.0, 0.0])
 
 
@@ -120,10 +121,114 @@ def test_judge_refuses(pos, neg, message):
         tester.judge(pos, neg)
 
 
+# SEVERAL CAPTURES
+
+# gain in mV/fF and offset in fF, as in the tester cases
+GOOD = (6.0, 2.0)
+TIGHT = (6.24, -1.0)
+LOW_GAIN = (5.4, 0.0)
+HIGH_OFFSET = (6.0, 12.0)
+SWAPPED = (-6.0, 0.0)
+
+
+def die_halves(gain, offset_fF):
+    return half(gain * (50 + offset_fF), 1), half(gain * (-50 + offset_fF), -1)
+
+
+def judged_die(named_dies):
+    names = [name for name, _ in named_dies]
+    return tester.judge_all([die_halves(*die) for _, die in named_dies], names)
+
+
+@pytest.mark.parametrize("die, gain_margin, offset_margin, margin", [
+    (GOOD, 1.0, 0.75, 0.75),
+    (TIGHT, 0.5, 0.875, 0.5),
+    (LOW_GAIN, -0.25, 1.0, -0.25),
+    (HIGH_OFFSET, 1.0, -0.5, -0.5),
+    ((5.52, 8.0), 0.0, 0.0, 0.0),
+])
+def test_margins(die, gain_margin, offset_margin, margin):
+    verdict = tester.judge(*die_halves(*die))
+    assert verdict.gain_margin == pytest.approx(gain_margin, abs=1e-9)
+    assert verdict.offset_margin == pytest.approx(offset_margin, abs=1e-9)
+    assert verdict.margin == pytest.approx(margin, abs=1e-9)
+
+
+def test_swapped_die_has_no_margin():
+    assert tester.judge(*die_halves(*SWAPPED)).margin == -np.inf
+
+
+@pytest.mark.parametrize("order", [("good", "low_gain"), ("low_gain", "good")])
+def test_failing_capture_fails_the_die_in_either_order(order):
+    dies = {"good": GOOD, "low_gain": LOW_GAIN}
+    die = judged_die([(name, dies[name]) for name in order])
+    assert not die.passed
+    assert die.names[die.worst] == "low_gain"
+    assert [verdict.passed for verdict in die.verdicts] == [name == "good" for name in order]
+    assert die.reason == "worst capture low_gain: level difference 540.0 mV outside 552 to 648 mV (1 of 2 failing)"
+
+
+@pytest.mark.parametrize("order", [("good", "tight"), ("tight", "good")])
+def test_passing_die_names_the_least_margin_in_either_order(order):
+    dies = {"good": GOOD, "tight": TIGHT}
+    die = judged_die([(name, dies[name]) for name in order])
+    assert die.passed
+    assert die.names[die.worst] == "tight"
+    assert die.reason == "least margin in tight: level difference 624.0 mV, 50% of the gain window left"
+
+
+@pytest.mark.parametrize("order", [("good", "high_offset"), ("high_offset", "good")])
+def test_passing_die_names_an_offset_as_its_least_margin(order):
+    dies = {"good": GOOD, "high_offset": (6.0, -6.0)}
+    die = judged_die([(name, dies[name]) for name in order])
+    assert die.passed
+    assert die.names[die.worst] == "high_offset"
+    assert die.reason == "least margin in high_offset: offset -6.00 fF, 25% of the offset window left"
+
+
+@pytest.mark.parametrize("order", [("low_gain", "high_offset"), ("high_offset", "low_gain")])
+def test_two_failing_captures_name_the_farther_outside(order):
+    dies = {"low_gain": LOW_GAIN, "high_offset": HIGH_OFFSET}
+    die = judged_die([(name, dies[name]) for name in order])
+    assert not die.passed
+    assert die.names[die.worst] == "high_offset"
+    assert die.reason == "worst capture high_offset: offset +12.00 fF outside +-8 fF (2 of 2 failing)"
+
+
+@pytest.mark.parametrize("order", [("low_gain", "swapped"), ("swapped", "low_gain")])
+def test_swapped_capture_is_the_worst_in_either_order(order):
+    dies = {"low_gain": LOW_GAIN, "swapped": SWAPPED}
+    die = judged_die([(name, dies[name]) for name in order])
+    assert die.names[die.worst] == "swapped"
+    assert die.reason.endswith("levels swapped or polarity reversed (2 of 2 failing)")
+
+
+def test_one_capture_is_judged_as_by_judge():
+    halves = die_halves(*TIGHT)
+    die = tester.judge_all([halves])
+    assert die.verdicts == (tester.judge(*halves),)
+    assert die.passed and die.worst == 0 and die.names == ("capture 1",)
+
+
+@pytest.mark.parametrize("bad", [None, ([300.0] * 3, [-300.0] * 8), ([300.0] * 8, [-300.0] * 7 + [np.nan]),
+                                 ([300.0] * 8,)])
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_unusable_capture_fails_the_die_in_either_order(bad, bad_first):
+    captures = [bad, die_halves(*GOOD)] if bad_first else [die_halves(*GOOD), bad]
+    names = ["bad", "good"] if bad_first else ["good", "bad"]
+    with pytest.raises(tester.TesterError, match="^bad: "):
+        tester.judge_all(captures, names)
+
+
+def test_judge_all_refuses_no_capture():
+    with pytest.raises(tester.TesterError, match="no capture"):
+        tester.judge_all([])
+
+
 # COMMAND LINE
 
-def run_cli(path):
-    return subprocess.run([sys.executable, "-m", "erips.tester", str(path)], cwd=ROOT,
+def run_cli(*paths):
+    return subprocess.run([sys.executable, "-m", "erips.tester", *map(str, paths)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -167,3 +272,82 @@ def test_cli_unreadable_file(tmp_path, text):
 def test_cli_missing_file(tmp_path):
     result = run_cli(tmp_path / "absent.txt")
     assert result.returncode == 2 and result.stdout == ""
+
+
+# COMMAND LINE, SEVERAL CAPTURES
+
+def case_path(name):
+    return TESTER_CASES / f"{name}.txt"
+
+
+def test_cli_several_captures_prints_each():
+    paths = [case_path(name) for name in ("good", "tight", "low_gain")]
+    result = run_cli(*paths)
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert len(lines) == 16
+    for expected in [
+        f"{paths[0]}: level_pos = 312.00 mV",
+        f"{paths[0]}: offset = +2.000 fF",
+        f"{paths[0]}: PASS: gain and offset within limits",
+        f"{paths[1]}: level_neg = -318.24 mV",
+        f"{paths[1]}: gain = 6.2400 mV/fF",
+        f"{paths[1]}: offset = -1.000 fF",
+        f"{paths[2]}: gain = 5.4000 mV/fF",
+        f"{paths[2]}: FAIL: level difference 540.0 mV outside 552 to 648 mV",
+    ]:
+        assert expected in lines
+    assert lines[-1] == f"FAIL: worst capture {paths[2]}: level difference 540.0 mV outside 552 to 648 mV (1 of 3 failing)"
+
+
+@pytest.mark.parametrize("order", [("good", "low_gain"), ("low_gain", "good")])
+def test_cli_failing_capture_fails_the_die_in_either_order(order):
+    result = run_cli(*map(case_path, order))
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1].startswith(f"FAIL: worst capture {case_path('low_gain')}: level difference 540.0")
+
+
+@pytest.mark.parametrize("order", [("good", "tight"), ("tight", "good")])
+def test_cli_passing_die_names_the_least_margin_in_either_order(order):
+    result = run_cli(*map(case_path, order))
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == (
+        f"PASS: least margin in {case_path('tight')}: level difference 624.0 mV, 50% of the gain window left")
+
+
+@pytest.mark.parametrize("order", [("high_offset", "swapped"), ("swapped", "high_offset")])
+def test_cli_swapped_capture_is_the_worst_in_either_order(order):
+    result = run_cli(*map(case_path, order))
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == (
+        f"FAIL: worst capture {case_path('swapped')}: levels swapped or polarity reversed (2 of 2 failing)")
+
+
+@pytest.mark.parametrize("bad, message", [
+    ("garbled", "line 12: expected 'pos' or 'neg'"),
+    ("empty", "no samples"),
+    ("absent", "No such file"),
+])
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_cli_unusable_capture_fails_the_die_in_either_order(bad, message, bad_first):
+    order = [case_path(bad), case_path("good")]
+    result = run_cli(*(order if bad_first else order[::-1]))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    errors = result.stderr.splitlines()
+    assert errors[0].startswith(f"erips.tester: {case_path(bad)}") and message in errors[0]
+    assert errors[-1] == "erips.tester: die not judged, 1 of 2 captures unusable"
+    assert str(case_path("good")) not in result.stderr
+
+
+def test_cli_names_every_unusable_capture():
+    result = run_cli(*map(case_path, ("garbled", "good", "empty")))
+    assert result.returncode == 2 and result.stdout == ""
+    errors = result.stderr.splitlines()
+    assert len(errors) == 3
+    assert str(case_path("garbled")) in errors[0] and str(case_path("empty")) in errors[1]
+
+
+def test_cli_without_files_is_refused():
+    result = run_cli()
+    assert result.returncode == 2 and result.stdout == "" and "usage" in result.stderr

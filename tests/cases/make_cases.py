@@ -3,7 +3,8 @@
 Each folder holds what a bench deck writes with wrdata: capture.txt in transfer,
 transfer_garbled, step, sine, offset and selftest, and noise_int.txt, noise_pre.txt and
 gains.txt in noise. The captures are piecewise linear with 1 ns edges, sampled at their
-corners only, and every expected figure follows from the constants below. Running
+corners only, and every expected figure follows from the constants below. The folder tester
+holds captures for erips.tester, one test condition a file. Running
 `python3 tests/cases/make_cases.py` rewrites the folders beside this file.
 """
 
@@ -58,6 +59,18 @@ SELFTEST_FRAMES = 20
 SELFTEST_GAIN = 6.0
 SELFTEST_OFFSET_FF = 5.0
 SELFTEST_SETTLING_MV = [60.0, 6.0]  # shortfall of the first samples of each half
+
+# TESTER CAPTURES
+TESTER_HALF_SAMPLES = 8
+TESTER_SETTLING_MV = [60.0, 6.0, 0.5]  # shortfall of the first samples of each half
+TESTER_DIES = {  # gain in mV/fF and offset in fF
+    "good": (6.0, 2.0),  # passes, 75% of the offset window left
+    "tight": (6.24, -1.0),  # passes, 50% of the gain window left
+    "low_gain": (5.4, 0.0),  # level difference 540 mV
+    "high_offset": (6.0, 12.0),
+    "swapped": (-6.0, 0.0),
+}
+TESTER_GARBLED_LINE = 11  # joined to the next line, as when a line break is lost
 
 # NOISE
 NOISE_FREQ_HZ = np.logspace(3, 7, 401)
@@ -233,6 +246,29 @@ def garbled(text, column="v(outp)"):
     return "\n".join(lines) + "\n"
 
 
+def tester_capture(gain, offset_fF):
+    """Tester capture of one test condition: each half settles towards gain * (+-50 fF + offset)."""
+    shortfall = TESTER_SETTLING_MV + [0.0] * (TESTER_HALF_SAMPLES - len(TESTER_SETTLING_MV))
+    lines = []
+    for half, sign in (("pos", 1), ("neg", -1)):
+        level = gain * (sign * 50 + offset_fF)
+        lines += [f"{half} {level - sign * short:.3f}" for short in shortfall]
+    return lines
+
+
+def write_tester_cases(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (gain, offset_fF) in TESTER_DIES.items():
+        (folder / f"{name}.txt").write_text("\n".join(tester_capture(gain, offset_fF)) + "\n")
+
+    lines = tester_capture(*TESTER_DIES["good"])
+    joined = slice(TESTER_GARBLED_LINE, TESTER_GARBLED_LINE + 2)
+    lines[joined] = ["".join(lines[joined])]
+    (folder / "garbled.txt").write_text("\n".join(lines) + "\n")
+    (folder / "empty.txt").write_text("")
+
+
 def noise_table(density):
     return {"frequency": NOISE_FREQ_HZ, "onoise_spectrum": np.full_like(NOISE_FREQ_HZ, density)}
 
@@ -252,6 +288,7 @@ def write_all(root):
     write_table(root / "noise" / "noise_pre.txt", noise_table(NOISE_PRE_DENSITY))
     write_table(root / "noise" / "gains.txt",
                 {"k_int": [NOISE_K_INT], "k_pre": [NOISE_K_PRE], "hold": [NOISE_HOLD_S]})
+    write_tester_cases(root / "tester")
 
 
 if __name__ == "__main__":
