@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := transfer sine selftest power
 
-.PHONY: all build deps main check test signoff clean
+.PHONY: all build deps layout main check test signoff cost clean
 
 all: main
 
@@ -19,13 +19,28 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-build: deps build/rtl/sequencer.vvp
+# LAYOUT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+build/gds/integrator.gds: layout/integrator.py circuits/integrator.sp circuits/ota.sp
+	$(KLAYOUT) -r layout/integrator.py
+
+doc/integrator_layout.png: layout/integrator_png.py build/gds/integrator.gds
+	$(KLAYOUT) -r layout/integrator_png.py
+
+layout: build/gds/integrator.gds doc/integrator_layout.png
+
+build: deps build/rtl/sequencer.vvp build/gds/integrator.gds
 
 # MAIN JOB
 # The whole channel with its sequencer at the typical corner, schematic.
 main: build
 	signoff sim signoff/erips.toml $(MAIN_BENCHES) --corner tt
 	cat build/signoff/erips.sim.$(subst $() $(),+,$(MAIN_BENCHES))/spec/table.md
+
+# SIMULATION COST
+# Four frames of the channel at rest at tt: time points, iterations and CPU a frame.
+cost: build
+	signoff sim runs/cost.toml cost --corner tt
 
 # CHECKS
 test: deps

@@ -1,18 +1,43 @@
 .subckt integrator VDD VSS IB VCM STP STN REF TSTP TSTN XP XN RSI RSO RSOB XC CM1 CM1B CM2 CM2B
-
-* OTA
 * STP is the non-inverting input, so its integrating capacitor closes on the negative output.
 xota VDD VSS IB STP STN outp outn VCM CM1 CM1B CM2 CM2B ota
+xnet VDD VSS VCM STP STN outp outn REF TSTP TSTN XP XN RSI RSO RSOB XC integrator_network
+.ends integrator
+
+.subckt integrator_network VDD VSS VCM STP STN outp outn REF TSTP TSTN XP XN RSI RSO RSOB XC
 
 * INTEGRATING CAPACITORS
-XCI1 outn STP cap_cmim w=32.605u l=32.605u  $ 1.60 pF, centres the typical gain on 5.93 mV/fF (run transfer at tt gave 6.20 with 1.53 pF)
-XCI2 outp STN cap_cmim w=32.605u l=32.605u  $ matched to XCI1
+* 200 fF units in one common-centroid array with the test capacitors, top plates on the
+* summing nodes.
+XCI1_1 STP outn cap_cmim w=11.495u l=11.495u  $ eight units make 1.60 pF, which centres the typical gain on 5.93 mV/fF (run transfer at tt gave 6.20 with 1.53 pF)
+XCI1_2 STP outn cap_cmim w=11.495u l=11.495u
+XCI1_3 STP outn cap_cmim w=11.495u l=11.495u
+XCI1_4 STP outn cap_cmim w=11.495u l=11.495u
+XCI1_5 STP outn cap_cmim w=11.495u l=11.495u
+XCI1_6 STP outn cap_cmim w=11.495u l=11.495u
+XCI1_7 STP outn cap_cmim w=11.495u l=11.495u
+XCI1_8 STP outn cap_cmim w=11.495u l=11.495u
+XCI2_1 STN outp cap_cmim w=11.495u l=11.495u  $ matched to XCI1
+XCI2_2 STN outp cap_cmim w=11.495u l=11.495u
+XCI2_3 STN outp cap_cmim w=11.495u l=11.495u
+XCI2_4 STN outp cap_cmim w=11.495u l=11.495u
+XCI2_5 STN outp cap_cmim w=11.495u l=11.495u
+XCI2_6 STN outp cap_cmim w=11.495u l=11.495u
+XCI2_7 STN outp cap_cmim w=11.495u l=11.495u
+XCI2_8 STN outp cap_cmim w=11.495u l=11.495u
 
 * REFERENCE AND TEST CAPACITORS
-XCR1 REF STP cap_cmim w=25.765u l=25.765u  $ 1 pF, cancels the sensor's 1 pF common-mode charge
-XCR2 REF STN cap_cmim w=25.765u l=25.765u
-XCT1 TSTP STP cap_cmim w=5.72u l=5.72u  $ 50 fF with the full step gives the charge of 50 fF of sensor change
-XCT2 TSTN STN cap_cmim w=5.72u l=5.72u
+* The reference units share the storage array, the test units the integrating array.
+XCR1_1 STP REF cap_cmim w=12.855u l=12.855u  $ four 250 fF units make 1 pF, which cancels the sensor's 1 pF common-mode charge
+XCR1_2 STP REF cap_cmim w=12.855u l=12.855u
+XCR1_3 STP REF cap_cmim w=12.855u l=12.855u
+XCR1_4 STP REF cap_cmim w=12.855u l=12.855u
+XCR2_1 STN REF cap_cmim w=12.855u l=12.855u  $ matched to XCR1
+XCR2_2 STN REF cap_cmim w=12.855u l=12.855u
+XCR2_3 STN REF cap_cmim w=12.855u l=12.855u
+XCR2_4 STN REF cap_cmim w=12.855u l=12.855u
+XCT1_1 STP TSTP cap_cmim w=5.72u l=5.72u  $ 50 fF with the full step gives the charge of 50 fF of sensor change
+XCT2_1 STN TSTN cap_cmim w=5.72u l=5.72u
 
 * SUMMING-NODE RESET
 * Only the summing nodes go to VCM. They are gates, so no DC current flows into the divider.
@@ -26,18 +51,42 @@ XM3 outp RSO outn VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XM4 outp RSOB outn VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ keeps the short low-ohmic at the upper end of the common mode
 
 * CDS STORAGE
-XCH1 outn XP cap_cmim w=51.585u l=51.585u  $ 4 pF, a = C_H / (C_H + Cin2 + Cx) = 0.78
-XCH2 outp XN cap_cmim w=51.585u l=51.585u
+* 250 fF units in one common-centroid array with the reference capacitors, top plates on X.
+XCH1_1 XP outn cap_cmim w=12.855u l=12.855u  $ sixteen units make 4 pF, a = C_H / (C_H + Cin2 + Cx) = 0.78
+XCH1_2 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_3 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_4 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_5 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_6 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_7 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_8 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_9 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_10 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_11 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_12 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_13 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_14 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_15 XP outn cap_cmim w=12.855u l=12.855u
+XCH1_16 XP outn cap_cmim w=12.855u l=12.855u
+XCH2_1 XN outp cap_cmim w=12.855u l=12.855u  $ matched to XCH1
+XCH2_2 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_3 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_4 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_5 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_6 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_7 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_8 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_9 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_10 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_11 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_12 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_13 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_14 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_15 XN outp cap_cmim w=12.855u l=12.855u
+XCH2_16 XN outp cap_cmim w=12.855u l=12.855u
 
 * X CLAMP
 XM5 XP XC VCM VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 8 ns into 5 pF, small enough that its charge is a few mV
 XM6 XN XC VCM VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* WIRE LOADS
-XCW1 STP VSS cparasitic c=60f  $ route to the pad side of the summing nodes
-XCW2 STN VSS cparasitic c=60f
-XCW3 XP VSS cparasitic c=40f  $ C_H bottom plates to the preamp
-XCW4 XN VSS cparasitic c=40f
-XCW5 outp VSS cparasitic c=30f
-XCW6 outn VSS cparasitic c=30f
-.ends integrator
+.ends integrator_network

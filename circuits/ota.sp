@@ -11,7 +11,6 @@ XMT1 tail IB VDD VDD sg13_hv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd
 XMT2 tail cmgate VDD VDD sg13_hv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ three units of XMC2, 30 uA when CMC sits at BN
 XMC1 cmgate CMC VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMB2
 XMC2 cmgate cmgate VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one unit
-XCW1 tail VSS cparasitic c=10f
 
 * FIRST STAGE
 XMI1 firstp INP tail tail sg13_hv_pmos w=160u l=0.5u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u $ gm 0.5 mS at 30 uA, sets 55 MHz GBW with XCC1
@@ -28,8 +27,6 @@ XMP2 OUTN IB VDD VDD sg13_hv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u 
 * could otherwise rise to VDD at power-up, cut off the input pair and latch there.
 XMX1 OUTP CMC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA at the bias level, milliamperes with CMC near VDD
 XMX2 OUTN CMC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMX1
-XCW2 OUTP VSS cparasitic c=20f
-XCW3 OUTN VSS cparasitic c=20f
 
 * COMPENSATION
 XRZ1 firstp zerop VSS rppd w=1u l=14u $ about 3.7 kOhm, zero near 45 MHz

@@ -1,7 +1,9 @@
 .subckt preamp VDD VSS IB VCM XP XN OUTP OUTN AZ AZB CM1 CM1B CM2 CM2B
-
-* OTA
 xota VDD VSS IB sump sumn OUTP OUTN VCM CM1 CM1B CM2 CM2B ota
+xnet VDD VSS XP XN sump sumn OUTP OUTN AZ AZB preamp_network
+.ends preamp
+
+.subckt preamp_network VDD VSS XP XN sump sumn OUTP OUTN AZ AZB
 
 * INPUT CAPACITORS
 * Four unit capacitors a side for Cin2 and one for Cf2, so the gain of 4 is a ratio of equal units.
@@ -29,6 +31,6 @@ XM4 sumn AZB OUTP VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * WIRE LOADS
 XCW1 sump VSS cparasitic c=20f
 XCW2 sumn VSS cparasitic c=20f
-XCW3 OUTP VSS cparasitic c=40f  $ route to the track switches
-XCW4 OUTN VSS cparasitic c=40f
-.ends preamp
+XCW3 OUTP VSS cparasitic c=60f  $ OTA output wiring and the route to the track switches
+XCW4 OUTN VSS cparasitic c=60f
+.ends preamp_network
