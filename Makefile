@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := transfer sine selftest power
+MAIN_BENCHES := transfer selftest power
 
 .PHONY: all build deps layout main check test signoff cost clean
 
@@ -32,8 +32,10 @@ layout: build/gds/integrator.gds doc/integrator_layout.png
 build: deps build/rtl/sequencer.vvp build/gds/integrator.gds
 
 # MAIN JOB
-# The whole channel with its sequencer at the typical corner, schematic.
+# The whole channel with its sequencer at the typical corner, schematic. The 44-frame sine is
+# left to make check, which runs it whole.
 main: build
+	@echo "Main job: $(MAIN_BENCHES) benches of the whole channel at tt, about ten minutes"
 	signoff sim signoff/erips.toml $(MAIN_BENCHES) --corner tt
 	cat build/signoff/erips.sim.$(subst $() $(),+,$(MAIN_BENCHES))/spec/table.md
 

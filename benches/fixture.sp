@@ -15,8 +15,9 @@ RSENSE vsense_src vsense 10
 CSENSE vsense 0 100n
 
 * LOGIC INPUTS
-* CLK runs through reset, as on the board, so the sequencer's flip-flops are reset on a clock edge.
-VCLK clk_src 0 pulse(0 {vddl} {t0-4*tclk} 1n 1n {tclk/2-1n} {tclk})
+* CLK runs from power-up, as on the board, so the sequencer's flip-flops are reset on a clock edge
+* and the CMFB is refreshed through reset. Its phase puts a rising edge at t0.
+VCLK clk_src 0 pulse(0 {vddl} {t0-tclk*floor(t0/tclk)} 1n 1n {tclk/2-1n} {tclk})
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddl})
 RRST rst_src rst_n 50

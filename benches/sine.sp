@@ -7,7 +7,7 @@ VDCAP dcap 0 sin(0 1 25k 3.625u)
 
 .control
 save v(clk) v(rst_n) v(outp) v(outn) v(dcap)
-tran 5n 44.4u
+tran 5n 44.4u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(rst_n) v(outp) v(outn) v(dcap)

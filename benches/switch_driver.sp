@@ -14,10 +14,11 @@ CREF vsense 0 100n
 VCM vcm 0 {0.37*vdd}
 
 * INPUTS
-* Logic levels as the sequencer gives them, 0.5 ns after each clock edge. Frame 0 senses,
-* frame 1 steps the test capacitors by +50 fF and frame 2 by -50 fF.
-VCLK clk_source 0 PULSE(0 {vddl} 0 1n 1n 124n 250n)
-RCLK clk_source clk 50
+* Logic levels as the sequencer gives them, 0.5 ns after each clock edge, REFRESH in the second
+* half of tick 1. Frame 0 senses, frame 1 steps the test capacitors by +50 fF and frame 2 by
+* -50 fF.
+VREFRESH refresh_source 0 PULSE(0 {vddl} 375.5n 1n 1n 124n 1000n)
+RREFRESH refresh_source refresh 50
 VRS rs_source 0 PULSE({vddl} 0 500.5n 1n 1n 499n 1000n)
 RRS rs_source rs 50
 VSN2 sn2_source 0 PULSE(0 {vddl} 750.5n 1n 1n 249n 1000n)
@@ -30,7 +31,7 @@ VPOL pol_source 0 PWL(0 0 1000.5n 0 1001.5n {vddl} 2000.5n {vddl} 2001.5n 0)
 RPOL pol_source test_pol 50
 
 * DRIVER
-XDUT vdd 0 vddl vsense clk rs sn2 sense_en test_en test_pol rsi rsib rso rsob xc xcb az azb trk trkb
+XDUT vdd 0 vddl vsense rs sn2 sense_en test_en test_pol refresh rsi rsib rso rsob xc xcb az azb trk trkb
 + cm1 cm1b cm2 cm2b rot ref tstp tstn switch_driver
 
 * GATE LOADS
@@ -75,7 +76,7 @@ XCTSTN tstn vcm cap_cmim w=5.7u l=5.7u $ 50 fF test capacitor
 XWTSTN tstn 0 cparasitic c=30f $ wiring
 
 .control
-save vdd vsense clk rs sn2 rsi rso xc az trk cm1 cm2 rot ref tstp tstn i(VDD)
+save vdd vsense refresh rs sn2 rsi rso xc az trk cm1 cm2 rot ref tstp tstn i(VDD)
 tran 2n 3.25u
 
 * THRESHOLDS

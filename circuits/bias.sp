@@ -22,8 +22,23 @@ XM8 IB_PRE nbias VSS VSS sg13_hv_nmos w=160u l=4u ng=4 as=42.4p ad=30.4p ps=242.
 XM9 IB_SH nbias VSS VSS sg13_hv_nmos w=160u l=4u ng=4 as=42.4p ad=30.4p ps=242.12u pd=161.52u $ as XM7
 
 * COMMON-MODE REFERENCE
-XR2 VDD VCM VSS rppd w=1u l=400u $ with XR3 about 165 kOhm, 20 uA and 0.37 VDD
-XR3 VCM VSS VSS rppd w=1u l=235u $ about 61 kOhm
-XC2 VCM VSS cap_cmim w=81.6u l=81.6u $ 10 pF, 0.39 us with the 39 kOhm source
+XR2 VDD vref VSS rppd w=1u l=400u $ with XR3 about 165 kOhm, 20 uA and 0.37 VDD
+XR3 vref VSS VSS rppd w=1u l=235u $ about 61 kOhm
+XC2 vref VSS cap_cmim w=36.5u l=36.5u $ 2 pF, filters the divider's noise at 0.4 MHz
+
+* VCM BUFFER
+* Every reset dumps the charge of the summing, X and CMFB nodes into VCM, so the divider only sets
+* the level and a unity-gain OTA holds it. The 10 pF on its output sets the dominant pole.
+XVCM VDD VSS pbias vref VCM VCM vcm_buffer
+XC3 VCM VSS cap_cmim w=81.6u l=81.6u $ 10 pF, carries each reset's charge until the buffer restores it
 
 .ends bias
+
+.subckt vcm_buffer VDD VSS PBIAS INP INN OUT
+XMV1 vtail PBIAS VDD VDD sg13_hv_pmos w=80u l=4u ng=10 as=17.6p ad=17.6p ps=102.4u pd=102.4u $ ten units of the bias PMOS, 50 uA, slews the reset capacitance at wake-up
+XMV2 vmirror INP vtail vtail sg13_hv_pmos w=80u l=1u ng=8 as=17.6p ad=15.2p ps=96.8u pd=81.52u $ gm near 0.5 mS at 25 uA, 8 MHz into 10 pF
+XMV3 OUT INN vtail vtail sg13_hv_pmos w=80u l=1u ng=8 as=17.6p ad=15.2p ps=96.8u pd=81.52u $ matches XMV2
+XMV4 vmirror vmirror VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=1.76p ad=1.76p ps=11.52u pd=11.52u $ mirror pole far above the 8 MHz crossover
+XMV5 OUT vmirror VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=1.76p ad=1.76p ps=11.52u pd=11.52u $ matches XMV4
+XCW1 vtail VSS cparasitic c=10f
+.ends vcm_buffer

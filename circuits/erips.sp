@@ -1,10 +1,10 @@
 .subckt erips VDD VSS VDDL VSENSE CLK RST_N TEST ROT STP STN OUTP OUTN
 
 * SEQUENCER
-xseq CLK RST_N TEST rs sn2 sense_en test_en test_pol VDDL VSS sequencer
+xseq CLK RST_N TEST rs sn2 sense_en test_en test_pol refresh VDDL VSS sequencer
 
 * SWITCH DRIVER
-xdrv VDD VSS VDDL VSENSE CLK rs sn2 sense_en test_en test_pol
+xdrv VDD VSS VDDL VSENSE rs sn2 sense_en test_en test_pol refresh
 + rsi rsib rso rsob xc xcb az azb trk trkb cm1 cm1b cm2 cm2b ROT ref tstp tstn switch_driver
 
 * BIAS

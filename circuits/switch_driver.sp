@@ -1,12 +1,12 @@
-.subckt switch_driver VDD VSS VDDL VSENSE CLK RS SN2 SENSE_EN TEST_EN TEST_POL RSI RSIB RSO RSOB XC XCB AZ AZB TRK TRKB CM1 CM1B CM2 CM2B ROT REF TSTP TSTN
+.subckt switch_driver VDD VSS VDDL VSENSE RS SN2 SENSE_EN TEST_EN TEST_POL REFRESH RSI RSIB RSO RSOB XC XCB AZ AZB TRK TRKB CM1 CM1B CM2 CM2B ROT REF TSTP TSTN
 
 * LEVEL SHIFTERS
-XLCLK CLK clk_h clkb_h VDDL VDD VSS driver_shifter
 XLRS RS rs_h rsb_h VDDL VDD VSS driver_shifter
 XLSN2 SN2 sn2_h sn2b_h VDDL VDD VSS driver_shifter
 XLSEN SENSE_EN sense_h sense_hb VDDL VDD VSS driver_shifter
 XLTEN TEST_EN test_h test_hb VDDL VDD VSS driver_shifter
 XLPOL TEST_POL pol_h pol_hb VDDL VDD VSS driver_shifter
+XLREF REFRESH refresh_h refreshb_h VDDL VDD VSS driver_shifter
 
 * MODE LATCHES
 * The modes change at the same clock edge that ends SN2. They are latched while RSI is closed, so a
@@ -20,8 +20,10 @@ XCWPOL pol VSS cparasitic c=15f
 XCWPOLB polb VSS cparasitic c=15f
 
 * CMFB CLOCKS
-XNCM1 clkb_h cm2_delayed cm1_in VDD VSS driver_nor2
-XNCM2 clk_h cm1_delayed cm2_in VDD VSS driver_nor2
+* CM2 puts the refresh pair across the outputs while REFRESH is high, late in RS. CM1 holds it
+* between VCM and the bias level everywhere else, so no CMFB edge falls inside SN1 or SN2.
+XNCM1 refresh_h cm2_delayed cm1_in VDD VSS driver_nor2
+XNCM2 refreshb_h cm1_delayed cm2_in VDD VSS driver_nor2
 XOCM1 cm1_in CM1 CM1B VDD VSS driver_output wn=2u wp=4u $ eight switch gates, two OTAs
 XOCM2 cm2_in CM2 CM2B VDD VSS driver_output wn=2u wp=4u $ eight switch gates, two OTAs
 XDCM1 CM1 cm1_delayed VDD VSS driver_delay rl=50u $ 2 ns of dead time at ff, -40 C with margin

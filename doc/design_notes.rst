@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the channel, with its cause and
-the fix. Figures name the bench and corner that showed them. All runs are on schematics.
+Each entry is a failure met while building the channel, with its cause and the fix. Figures
+name the bench and corner that showed them. All runs are on schematics unless an entry says
+extracted.
 
 Signal path
 -----------
@@ -113,3 +114,42 @@ Simulation cost
   to take about 90 minutes on eight cores, against the 30 minutes aimed at. That run was not
   finished within this session, so its wall time is an estimate from the runs that did finish.
   The heavy switch driver is the first thing to slim.
+
+Second cut: reference, CMFB clocks and cost
+-------------------------------------------
+
+- **VCM pulled down by every reset (step error 0.34%).** VCM came from the rppd divider (about
+  38 kOhm with 10 pF), and each reset dumped the charge of the summing, X and CMFB nodes into
+  it, so the output drifted over the first frames. VCM now comes from a unity-gain OTA
+  (vcm_buffer in circuits/bias.sp) with 10 pF on its output, and the divider only sets the
+  level through 2 pF of filter. The step bench at tt then gave a step error of 0.0009% with
+  RST_N held 4.6 us, and 0.0037% with RST_N released 0.6 us after the supplies (step, sim).
+- **VCM still settling in the first frames.** With a 30 uA tail the buffer slews about 30 pF of
+  reset capacitance at 1 V/us while the supply ramps, and VCM at the X clamp opening moved by
+  1.3 mV at tt and 2.9 mV at ss_cold over the step bench's frames (step, sim). The tail is now
+  50 uA with a wider input pair (gm about 0.5 mS). The step bench prints this drift as
+  ``vcm_drift``.
+- **CMFB clocked at every CLK edge.** The refresh pair toggled eight times a frame, once in the
+  middle of SN2. The sequencer now gives REFRESH, high in the second half of tick 1 only, and at
+  every low half of CLK while reset holds RS, so the CMFB is charged before the first frame.
+  The switch driver takes its CMFB clocks from REFRESH through its own level shifter, and the
+  CLK level shifter is gone. No CMFB edge falls inside SN1 or SN2. The output common mode still
+  settles by about half a frame's error per frame after the release (110 mV over six frames at
+  tt, step bench), because VCM is still moving while reset refreshes the CMFB. The differential
+  output does not see it.
+- **OTA wire loads refused by LVS.** The drawn integrator's schematic must hold only drawn
+  devices, and ota_core carried three cparasitic estimates. They were removed from ota_core,
+  the preamp's output wire load grew from 40 to 60 fF to carry its share, and the integrator's
+  wire loads now come from extraction only.
+- **Simulation cost.** Four frames of the channel at rest at tt (cost bench, ``make cost``)
+  took 2,061 time points a frame (about 1,530 accepted) with ``reltol`` of 1e-4 and the time step
+  capped at 5 ns by the ``tran`` line. ``reltol`` of 3e-4 brought that to 1,459, and a 20 ns cap
+  to 1,366. The step bench at tt then held about 1,010 accepted points a frame: about 340 at
+  the refresh edge and SN1, 270 at SN2, 360 at the start of RS and 36 in the rest of the frame.
+  The wake-up before the first frame costs about 1,800 points. These runs shared the machine
+  with up to seven others, so their CPU seconds are not quoted.
+- **Offset from fewer frames.** The offset bench now runs two levels (-50 and +50 fF) instead of
+  three, 6.4 us instead of 8.4 us a mismatch sample.
+- **Step bench shortened.** With the VCM buffer the step bench no longer needs RST_N held
+  4.6 us. It releases RST_N at 1.6 us like the other channel benches, which saves 4 us of every
+  step run.

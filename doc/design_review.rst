@@ -122,3 +122,33 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - pytest (tests/test_tester.py): a good against a failing capture, two passing captures
        with unequal margins and two failing ones, each in both orders; one capture good and
        the other missing, empty or garbled, in both orders; the command with several files.
+   * - R3-1
+     - VCM came from an rppd divider of about 38 kOhm with 10 pF, and every reset dumped the
+       charge of the summing, X and CMFB nodes into it. In the step bench at tt VCM fell to
+       0.71 V at the first reset and crept back over five frames, which was the open step
+       error of 0.34%.
+     - blocks function
+     - VCM is driven by a unity-gain OTA with 10 pF on its output, and the divider only sets
+       the level. The benches run CLK from power-up, as a board does, so the state in reset
+       no longer depends on when CLK starts.
+     - Step bench at every corner (row ``function``); the same bench prints ``vcm_drift``,
+       VCM at each X clamp opening over the frames of the figure, held by row ``vcm_hold``.
+   * - R3-2
+     - The CMFB clocks toggled at every CLK edge, eight times a frame, one of them in the
+       middle of SN2 (about 20 mV on the preamp output 125 ns before the track switch opens),
+       and each CLK edge cost about 170 time points.
+     - risk to function, blocks CI time
+     - The sequencer gives REFRESH, high in the second half of tick 1 and at every low half of
+       CLK during reset. The CMFB clocks come from it, and the CLK level shifter is gone. The
+       change had a review of its own, whose cases are the CR rows below.
+     - ``switch_driver`` bench (CMFB dead times ``gap_cm12`` and ``gap_cm21``, row
+       ``edge_gap``); ``make cost`` (time points a frame); step bench at every corner.
+   * - RV-1
+     - A frame keeps three phase changes, so about 1,150 time points a frame is a floor unless
+       they get cheaper, and with a longer wake-up in every bench CI grows to about 4.5 hours
+       of CPU.
+     - blocks CI on a 2-core machine
+     - ``reltol`` of 3e-4 and a 20 ns step cap in every channel bench, no CMFB or CLK edges
+       outside the phase changes and one refresh, the offset bench on two levels, the step
+       bench without its 4 us reset hold.
+     - ``make cost``; the CI wall time and CPU in doc/design_notes.rst.

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,12 @@ LEVEL_RESOLUTION_FF = 0.5  # inputs closer than this are one staircase level
 SINE_HZ = 25e3
 SINE_FRAMES = 40
 NOISE_BAND_HZ = 25e3
+RUSAGE = {
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Transient iterations",
+    "cpu": "Transient analysis time",
+}
 
 BENCHES = {}
 
@@ -144,6 +151,35 @@ def noise(run_dir):
     freq, psd = noise_psd_v2_hz(run_dir / "noise_int.txt")
     noise_int = measure.noise_fF(freq, psd, gains["k_int"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
     return {"noise": noise_total, "noise_int": noise_int}
+
+
+@bench("cost")
+def cost(run_dir):
+    """Simulator counts a frame, from the two rusage reports of the cost deck.
+
+    The first report is taken at the end of the wake-up, the second after the frames, so
+    their difference belongs to the frames alone.
+    """
+    log = run_dir / "run.log"
+    try:
+        text = log.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CaptureError(f"{log}: unreadable ({error})") from None
+    counts = {}
+    for key, label in RUSAGE.items():
+        values = re.findall(rf"^{re.escape(label)} = (\S+)$", text, re.MULTILINE)
+        if len(values) != 2:
+            raise CaptureError(f"{log}: '{label}' reported {len(values)} times, 2 expected")
+        counts[key] = [float(value) for value in values]
+    frames = re.findall(r"^frames = (\S+)$", text, re.MULTILINE)
+    if len(frames) != 1 or float(frames[0]) < 1:
+        raise CaptureError(f"{log}: no frame count")
+    frames = float(frames[0])
+
+    figures = {"wake_points": counts["accepted"][0], "wake_cpu": counts["cpu"][0]}
+    for key, (wake, end) in counts.items():
+        figures[f"{key}_frame"] = (end - wake) / frames
+    return figures
 
 
 # COMMAND LINE

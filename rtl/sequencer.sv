@@ -9,7 +9,8 @@ module sequencer (
     output logic sn2,
     output logic sense_en,
     output logic test_en,
-    output logic test_pol
+    output logic test_pol,
+    output logic refresh
 );
 
     // TICK COUNTER
@@ -32,6 +33,12 @@ module sequencer (
             sn2  <= (tick_next == 2'd3);
         end
     end
+
+    // CMFB REFRESH
+    // High in the second half of tick 1, and at every low half of CLK while reset holds RS, so the
+    // CMFB capacitors are charged before the first frame. The low half of CLK gates it: the
+    // registered terms change only after a rising edge, when CLK already blocks the gate.
+    assign refresh = rs & ~clk & (tick != 2'd0);
 
     // TEST SYNCHRONISER
     logic test_meta;

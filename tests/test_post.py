@@ -207,3 +207,36 @@ def test_cases_match_their_generator(tmp_path):
     assert written == committed
     for path in written:
         assert (tmp_path / path).read_text() == (CASES / path).read_text(), path
+
+
+# SIMULATION COST
+
+def test_cost_per_frame():
+    values = figures(run_post("cost", CASES / "cost"))
+    assert values["wake_points"] == 1000
+    assert values["wake_cpu"] == pytest.approx(10.5)
+    assert values["accepted_frame"] == pytest.approx(1000)
+    assert values["rejected_frame"] == pytest.approx(200)
+    assert values["iterations_frame"] == pytest.approx(2000)
+    assert values["cpu_frame"] == pytest.approx(10)
+
+
+def test_cost_needs_both_reports(tmp_path):
+    run_dir = copy_case(tmp_path, "cost")
+    log = run_dir / "run.log"
+    log.write_text("\n".join(log.read_text().splitlines()[:5]) + "\n")
+    refused(run_post("cost", run_dir), "reported 1 times, 2 expected")
+
+
+def test_cost_garbled_count(tmp_path):
+    run_dir = copy_case(tmp_path, "cost")
+    log = run_dir / "run.log"
+    log.write_text(log.read_text().replace("Accepted timepoints = 5000", "Accepted timepoints = 5O00"))
+    refused(run_post("cost", run_dir), "could not convert")
+
+
+def test_cost_needs_frame_count(tmp_path):
+    run_dir = copy_case(tmp_path, "cost")
+    log = run_dir / "run.log"
+    log.write_text(log.read_text().replace("frames = 4\n", ""))
+    refused(run_post("cost", run_dir), "no frame count")
