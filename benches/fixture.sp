@@ -9,14 +9,17 @@
 * SUPPLIES
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 VDDL vddl 0 pwl(0 0 {tramp} {vddl})
-* VSENSE comes from the board, settled before the chip's supplies come up.
+* VSENSE comes from the board, settled before the chip's supplies come up. The decoupling
+* capacitor keeps its ESR: without it, 100 nF over a picosecond step swamps the matrix and the
+* transient stops with 'timestep too small' at VSENSE.
 VSENSE vsense_src 0 1.5
 RSENSE vsense_src vsense 10
-CSENSE vsense 0 100n
+CSENSE vsense vsense_esr 100n
+RESR vsense_esr 0 0.1
 
 * LOGIC INPUTS
-* CLK runs from power-up, as on the board, so the sequencer's flip-flops are reset on a clock edge
-* and the CMFB is refreshed through reset. Its phase puts a rising edge at t0.
+* CLK runs from power-up, as on the board, so the sequencer's flip-flops are reset on a clock
+* edge. Its phase puts a rising edge at t0.
 VCLK clk_src 0 pulse(0 {vddl} {t0-tclk*floor(t0/tclk)} 1n 1n {tclk/2-1n} {tclk})
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddl})

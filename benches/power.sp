@@ -1,13 +1,13 @@
-ERIPS power: ten frames of the whole channel at half scale
+ERIPS power: the whole channel at half scale, averaged over two frames after one warm-up frame
 .include fixture.sp
 
 VDCAP dcap 0 0.5
 
 .control
 save v(vdd) v(vddl) i(VDD) i(VDDL)
-tran 5n 11.7u 0 20n
+tran 5n 4.625u 0 20n
 let supply = -v(vdd)*i(VDD) - v(vddl)*i(VDDL)
-meas tran supply_w avg supply from=3.625u to=11.625u
+meas tran supply_w avg supply from=2.625u to=4.625u
 let power = supply_w*1000
 print power
 .endc

@@ -10,14 +10,15 @@ VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
 VREF vsense_source 0 1.5
 RREF vsense_source vsense 10
-CREF vsense 0 100n
+CREF vsense vsense_esr 100n $ with its ESR, as in the channel benches
+RESR vsense_esr 0 0.1
 VCM vcm 0 {0.37*vdd}
 
 * INPUTS
 * Logic levels as the sequencer gives them, 0.5 ns after each clock edge, REFRESH in the second
-* half of tick 1. Frame 0 senses, frame 1 steps the test capacitors by +50 fF and frame 2 by
+* half of tick 0. Frame 0 senses, frame 1 steps the test capacitors by +50 fF and frame 2 by
 * -50 fF.
-VREFRESH refresh_source 0 PULSE(0 {vddl} 375.5n 1n 1n 124n 1000n)
+VREFRESH refresh_source 0 PULSE(0 {vddl} 125.5n 1n 1n 124n 1000n)
 RREFRESH refresh_source refresh 50
 VRS rs_source 0 PULSE({vddl} 0 500.5n 1n 1n 499n 1000n)
 RRS rs_source rs 50
@@ -159,9 +160,9 @@ foreach frame 0 1 2
 end
 
 * CMFB CLOCKS
-meas tran cm1_open when v(cm1)=$&vhalf fall=1 td=1.2u
-meas tran cm2_close when v(cm2)=$&vhalf rise=1 td=1.2u
-meas tran cm2_open when v(cm2)=$&vhalf fall=1 td=1.2u
+meas tran cm1_open when v(cm1)=$&vhalf fall=1 td=1.1u
+meas tran cm2_close when v(cm2)=$&vhalf rise=1 td=1.1u
+meas tran cm2_open when v(cm2)=$&vhalf fall=1 td=1.1u
 meas tran cm1_close when v(cm1)=$&vhalf rise=1 td=$&cm2_open
 
 * SUPPLY CURRENT
@@ -174,9 +175,10 @@ let gap_sn2_2 = 1e9*gap_sn2_2
 let gap_end_1 = 1e9*gap_end_1
 let gap_end_2 = 1e9*gap_end_2
 let gap_end_3 = 1e9*gap_end_3
-let gap_min = lesser(lesser(lesser(gap_rs1, gap_sn2_1), lesser(gap_sn2_2, gap_end_1)), lesser(gap_end_2, gap_end_3))
 let gap_cm12 = 1e9*(cm2_close - cm1_open)
 let gap_cm21 = 1e9*(cm1_close - cm2_open)
+let gap_min = lesser(lesser(lesser(gap_rs1, gap_sn2_1), lesser(gap_sn2_2, gap_end_1)), lesser(gap_end_2, gap_end_3))
+let gap_min = lesser(gap_min, lesser(gap_cm12, gap_cm21))
 let drive_settle_ns = 1e9*settle
 let idd_ua = -1e6*idd
 print gap_rs1

@@ -24,7 +24,7 @@ XM9 IB_SH nbias VSS VSS sg13_hv_nmos w=160u l=4u ng=4 as=42.4p ad=30.4p ps=242.1
 * COMMON-MODE REFERENCE
 XR2 VDD vref VSS rppd w=1u l=400u $ with XR3 about 165 kOhm, 20 uA and 0.37 VDD
 XR3 vref VSS VSS rppd w=1u l=235u $ about 61 kOhm
-XC2 vref VSS cap_cmim w=36.5u l=36.5u $ 2 pF, filters the divider's noise at 0.4 MHz
+XC2 vref VSS cap_cmim w=36.5u l=36.5u $ 2 pF, filters the divider's noise above 2 MHz
 
 * VCM BUFFER
 * Every reset dumps the charge of the summing, X and CMFB nodes into VCM, so the divider only sets

@@ -20,8 +20,9 @@ XCWPOL pol VSS cparasitic c=15f
 XCWPOLB polb VSS cparasitic c=15f
 
 * CMFB CLOCKS
-* CM2 puts the refresh pair across the outputs while REFRESH is high, late in RS. CM1 holds it
-* between VCM and the bias level everywhere else, so no CMFB edge falls inside SN1 or SN2.
+* CM2 puts the refresh pair across the outputs while REFRESH is high, in the second half of tick
+* 0. CM1 holds it between VCM and the bias level everywhere else, so no CMFB edge falls inside a
+* phase change, SN1 or SN2.
 XNCM1 refresh_h cm2_delayed cm1_in VDD VSS driver_nor2
 XNCM2 refreshb_h cm1_delayed cm2_in VDD VSS driver_nor2
 XOCM1 cm1_in CM1 CM1B VDD VSS driver_output wn=2u wp=4u $ eight switch gates, two OTAs

@@ -130,13 +130,17 @@ Second cut: reference, CMFB clocks and cost
   50 uA with a wider input pair (gm about 0.5 mS). The step bench prints this drift as
   ``vcm_drift``.
 - **CMFB clocked at every CLK edge.** The refresh pair toggled eight times a frame, once in the
-  middle of SN2. The sequencer now gives REFRESH, high in the second half of tick 1 only, and at
-  every low half of CLK while reset holds RS, so the CMFB is charged before the first frame.
-  The switch driver takes its CMFB clocks from REFRESH through its own level shifter, and the
-  CLK level shifter is gone. No CMFB edge falls inside SN1 or SN2. The output common mode still
-  settles by about half a frame's error per frame after the release (110 mV over six frames at
-  tt, step bench), because VCM is still moving while reset refreshes the CMFB. The differential
-  output does not see it.
+  middle of SN2. The sequencer now gives REFRESH, high in the second half of tick 0 only, and
+  at every low half of CLK while reset holds RS. The switch driver takes its CMFB clocks from
+  REFRESH through its own level shifter, and the CLK level shifter is gone. No CMFB edge falls
+  inside a phase change, SN1 or SN2. The output common mode still settles by about half its
+  error per frame after the release (110 mV over six frames at tt, step bench), because VCM and
+  BN are still moving while reset refreshes the CMFB. The differential output does not see it.
+- **CMFB edges inside the end of RS.** The first REFRESH ended on the edge that starts SN1. At
+  ff_cold CM2 then opened 0.95 ns before RSI, and CM1 closed 1.02 ns before RSO, inside SN1
+  (review case CR-2, switch_driver bench). REFRESH now ends on the edge that starts tick 1,
+  where no other switch moves, and the switch_driver bench counts the CMFB dead times in
+  ``gap_min``.
 - **OTA wire loads refused by LVS.** The drawn integrator's schematic must hold only drawn
   devices, and ota_core carried three cparasitic estimates. They were removed from ota_core,
   the preamp's output wire load grew from 40 to 60 fF to carry its share, and the integrator's
@@ -153,3 +157,11 @@ Second cut: reference, CMFB clocks and cost
 - **Step bench shortened.** With the VCM buffer the step bench no longer needs RST_N held
   4.6 us. It releases RST_N at 1.6 us like the other channel benches, which saves 4 us of every
   step run.
+- **Transient stopped at VSENSE with reltol of 3e-4.** The selftest bench at tt stopped with
+  'timestep too small, trouble with node vsense' at 5.638 us, a mismatch sample of transfer at
+  ff_cold at 1.004 us, and the switch_driver bench at ff_cold at 0.758 us. The bench's 100 nF
+  decoupling capacitor had no series resistance, so at picosecond steps its companion
+  conductance was about 1e5 S against femtofarad nodes. With 0.1 ohm of ESR, as a ceramic
+  capacitor has, each of the three runs passed its failing point (scratch reruns of the same
+  decks, tt and ff_cold). A 1e12 ohm shunt on every node (``rshunt``) also passed them, and so
+  did a 10 ns step cap, but both treat the symptom.

@@ -138,7 +138,7 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        middle of SN2 (about 20 mV on the preamp output 125 ns before the track switch opens),
        and each CLK edge cost about 170 time points.
      - risk to function, blocks CI time
-     - The sequencer gives REFRESH, high in the second half of tick 1 and at every low half of
+     - The sequencer gives REFRESH, high in the second half of tick 0 and at every low half of
        CLK during reset. The CMFB clocks come from it, and the CLK level shifter is gone. The
        change had a review of its own, whose cases are the CR rows below.
      - ``switch_driver`` bench (CMFB dead times ``gap_cm12`` and ``gap_cm21``, row
@@ -152,3 +152,45 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        outside the phase changes and one refresh, the offset bench on two levels, the step
        bench without its 4 us reset hold.
      - ``make cost``; the CI wall time and CPU in doc/design_notes.rst.
+   * - CR-1
+     - The switch driver lost its CLK port and gained REFRESH, but the switch_driver bench kept
+       the old port order. Both lists hold 28 nodes, so ngspice gave no error, every logic input
+       moved one place over, and ``edge_gap`` was not measured.
+     - blocks ``edge_gap``
+     - The bench drives REFRESH as the sequencer does and takes the new port order.
+     - ``switch_driver`` bench, row ``edge_gap``, at every corner.
+   * - CR-2
+     - REFRESH ended on the edge that starts SN1. At ff_cold CM2 opened 0.95 ns before RSI and
+       CM1 closed 1.02 ns before RSO, so a CMFB edge fell in SN1 and broke the 2 ns rule.
+     - risk
+     - REFRESH is high in the second half of tick 0 and ends on the edge that starts tick 1,
+       where no other switch moves.
+     - ``switch_driver`` bench: the CMFB dead times count in ``gap_min`` (row ``edge_gap``).
+   * - CR-3
+     - With CLK from power-up, REFRESH toggles at every CLK period through reset, which made the
+       step bench's 5.6 us reset cost 9,628 time points instead of 3,433.
+     - risk to CI time
+     - The step bench releases RST_N at 1.6 us like the other channel benches, so its reset
+       carries six refresh pulses. CLK still runs from power-up, as on a board.
+     - ``make cost`` (wake-up points); step bench at every corner.
+   * - CR-4
+     - The VCM buffer is a feedback amplifier, and no bench showed its loop.
+     - risk
+     - The loop bench breaks the buffer's loop with its load in RS and in SN2 and prints its
+       margin.
+     - ``loop`` bench, ``pm_vcm``, at every corner.
+   * - CR-5
+     - Two comments in the bias were wrong: the divider filter's corner is 2.1 MHz, not
+       0.4 MHz, and the buffer's crossover was half of what its comment said.
+     - cosmetic
+     - Comments corrected from the loop bench's figures.
+     - Reading of circuits/bias.sp.
+   * - CR-6
+     - The comments said that the refresh in reset charges the CMFB before the first frame. At
+       t0 the integrator's output common mode was still 0.26 V below VCM at tt, because BN and
+       VCM still settle, and the error halves once a frame after that. The differential output
+       of frames 0 and 1 agreed within 0.1 mV.
+     - cosmetic
+     - Comments reworded. The settling of the output common mode is in the datasheet's wake-up
+       time.
+     - Step bench, ``vcm_drift`` and the differential step error at every corner.
