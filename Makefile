@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := transfer selftest power
 
-.PHONY: all build deps layout main check test signoff cost clean
+.PHONY: all build deps layout main check test signoff cost crossings clean
 
 all: main
 
@@ -43,6 +43,11 @@ main: build
 # Four frames of the channel at rest at tt: time points, iterations and CPU a frame.
 cost: build
 	signoff sim runs/cost.toml cost --corner tt
+
+# CROSSINGS
+# Each block's bench away from the locked corners, once, outside CI.
+crossings: build
+	signoff run runs/crossings.toml
 
 # CHECKS
 test: deps

@@ -19,7 +19,7 @@ RESR vsense_esr 0 0.1
 
 * LOGIC INPUTS
 * CLK runs from power-up, as on the board, so the sequencer's flip-flops are reset on a clock
-* edge. Its phase puts a rising edge at t0.
+* edge and the CMFB refresh runs through reset. Its phase puts a rising edge at t0.
 VCLK clk_src 0 pulse(0 {vddl} {t0-tclk*floor(t0/tclk)} 1n 1n {tclk/2-1n} {tclk})
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddl})

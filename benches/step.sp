@@ -1,14 +1,19 @@
 ERIPS step: power-up, reset, then full-scale steps through the whole channel
 .include fixture.sp
 
+* START-UP TIME
+* RST_N is held 1.6 us after the supplies are up, as the datasheet asks when the first frame is
+* used. With 0.6 us the first frame at ss_hot still saw the common-mode loops settling.
+.param trst=2.6u t0=2.625u
+
 * DISPLACEMENT
 * Frames 0 to 4 alternate between -100 and +100 fF, frames 5 to 8 hold +100 fF.
-VDCAP dcap 0 pwl(0 -1 2.645u -1 2.646u 1 3.645u 1 3.646u -1 4.645u -1 4.646u 1 5.645u 1
-+ 5.646u -1 6.645u -1 6.646u 1)
+VDCAP dcap 0 pwl(0 -1 3.645u -1 3.646u 1 4.645u 1 4.646u -1 5.645u -1 5.646u 1 6.645u 1
++ 6.646u -1 7.645u -1 7.646u 1)
 
 .control
 save v(clk) v(rst_n) v(outp) v(outn) v(dcap) v(xchip.vcm)
-tran 5n 11.4u 0 20n
+tran 5n 12.4u 0 20n
 
 * VCM WHEN THE X CLAMP OPENS
 * Highest less lowest over the nine frames of the figure, 10 ns before each SN2 begins.
@@ -17,7 +22,7 @@ define greater(x, y) ((x) + (y) + abs((x) - (y)))/2
 let vcm_high = 0
 let vcm_low = 10
 foreach frame 0 1 2 3 4 5 6 7 8
-  let clamp_open = 1.625e-6 + (4*$frame + 3)*250e-9 - 10e-9
+  let clamp_open = 2.625e-6 + (4*$frame + 3)*250e-9 - 10e-9
   meas tran vcm_at find v(xchip.vcm) at=$&clamp_open
   let vcm_high = greater(vcm_high, vcm_at)
   let vcm_low = lesser(vcm_low, vcm_at)

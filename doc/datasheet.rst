@@ -84,11 +84,24 @@ it. CLK may run during reset, and must run for at least one edge while RST_N is 
 
 The output of frame n is valid from the start of frame n+1 to the start of the SN2 tick of
 frame n+1 (edges 4n+4 to 4n+7 counted from tick 0). The benches sample it 10 ns before edge
-4n+7. After power-up the bias, VCM and the common-mode loops need a few microseconds to settle. In
-the first cut the first frames after RST_N is released still differ from their settled values
-by up to 0.34% of the span at tt, even with RST_N held 4.6 us after the supplies are up (step
-bench, sim). RST_N should be held for 4.6 us after the supplies are up, and the first four
-frames after a reset discarded.
+4n+7.
+
+Wake-up
+-------
+
+CLK should run from power-up. For the first frame after the release to be valid, RST_N must be
+held 1.6 us after the supplies are up with CLK running. The step bench does so (release 2.6 us
+after the start of a 1 us supply ramp) and its first sample lies within 0.012% of the span of
+its settled value at ss_hot (scratch rerun of the step deck). RST_N may also be released 0.6 us
+after the supplies are up if the first frame is discarded: at ss_hot that first frame is lost
+while the common-mode loops settle (design notes), and from the second frame on the samples
+settle as above. The other channel benches release RST_N this early and never measure their
+first frame.
+
+The output common mode settles more slowly than the differential output, by about half its
+error a frame, and is within 10 mV of its final value from the fifth frame after the release
+(step bench, tt). VCM holds within 0.6 mV at every X clamp opening (step bench, tt, ss_hot and
+ff_cold).
 
 Test mode
 ---------
@@ -114,9 +127,9 @@ missing, empty or unreadable fails the die and is named.
 Characteristics
 ---------------
 
-Schematic simulations of the whole channel unless the bench says otherwise. *run* is a whole
-``signoff run`` on a clean clone, *sim* is ``signoff sim`` of the bench alone. A blank cell was
-not simulated in those runs.
+Schematic simulations of the whole channel unless the bench says otherwise, each by
+``signoff sim`` of the bench alone. A blank cell was not simulated on this cut. The transfer runs
+at ss_hot and ff_cold used ``reltol`` of 3e-4, the others the project's 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -129,92 +142,84 @@ not simulated in those runs.
      - Unit
      - Bench
    * - Gain
-     - 5.931
-     - 5.453
+     - 5.957
+     - 5.476
      -
-     - 6.508
+     - 6.537
      - mV/fF
-     - transfer, run
+     - transfer
    * - INL over +-100 fF, share of span
-     - 0.114
-     - 0.115
+     - 0.0008
+     - 0.0035
      -
-     - 0.091
+     - 0.0009
      - %
-     - transfer, run
+     - transfer
+   * - Step error, first sample after a full-scale step
+     - 0.0081
+     - 0.011
+     - 0.0061
+     - 0.0041
+     - % of span
+     - step
    * - Test level +50 fF
-     - 295.8
-     - 295.4
+     - 297.8
+     -
      -
      -
      - mV
-     - selftest, sim
+     - selftest
    * - Test level -50 fF
-     - -295.8
-     - -295.4
+     - -297.8
+     -
      -
      -
      - mV
-     - selftest, sim
-   * - Noise in 25 kHz, input-referred, estimate from .noise
-     - 0.029
-     - 0.034
-     -
-     -
-     - fF rms
-     - noise, sim
-   * - Integrator phase margin, lowest case
-     - 64.3
-     - 64.8
-     - 64.5
-     - 62.7
-     - deg
-     - loop, sim
-   * - Integrator common-mode phase margin
-     - 54.3
-     - 55.9
-     - 55.3
-     - 52.6
-     - deg
-     - loop, sim
-   * - Preamp phase margin
-     - 70.7
-     - 74.7
-     - 72.8
-     - 64.8
-     - deg
-     - loop, sim
-   * - OTA gain-bandwidth
-     - 54.6
-     - 42.1
-     - 46.0
-     - 71.8
-     - MHz
-     - loop, sim
-   * - OTA DC gain
-     - 84.4
-     - 82.8
-     - 84.8
-     - 84.9
-     - dB
-     - loop, sim
+     - selftest
    * - Power, VDD and VDDL
-     - 2.20
+     - 2.33
      -
      -
      -
      - mW
-     - power, sim
+     - power
    * - Smallest switch-edge gap
-     -
-     -
-     -
+     - 5.20
+     - 7.38
+     - 6.08
      - 3.77
      - ns
-     - switch_driver, sim (lowest of the four corners)
+     - switch_driver
+   * - Integrator noise in 25 kHz, extracted, estimate from .noise
+     -
+     - 0.045
+     -
+     -
+     - fF rms
+     - integrator_noise (signoff/integrator.toml)
 
-The input-referred offset over 22 mismatch samples at tt (offset bench, run) has a mean of
-0.02 fF and a sigma of 0.53 fF, so mean plus and minus three sigma spans -1.6 to +1.6 fF.
+The tt, ss_cold and ff_cold step figures are from runs that released RST_N 0.6 us after the
+supplies (ss_cold with ``reltol`` of 3e-4), the ss_hot figure from a scratch rerun of the step
+deck with the 1.6 us hold that the bench now has. The switch_driver gaps are from reruns of signoff's decks with the project's settings.
+The offset over the mismatch run, the channel's noise estimate, the phase margins and the SINAD
+were simulated only in the whole run. On the first cut, a whole run gave an offset of 0.14 fF
+with a sigma of 0.34 fF over 30 samples at tt, and the sine bench gave a SINAD of 77.0 dB at tt.
+
+Layout
+------
+
+The integrator, with its OTA, CMFB, switches and capacitor arrays, is drawn in KLayout Python from
+the kit's cells (layout/integrator.py). Cint and Ctest share one common-centroid array of 200 fF
+units, C_H and Cref another of 250 fF units, each ringed by dummies on VSS, and the input pair is
+split ABBA BAAB. The block is 193.3 by 391.8 um (75,722 um2). A whole run of
+signoff/integrator.toml gave zero DRC errors, an LVS match and 2,118 fF of extracted wiring.
+
+.. image:: integrator_layout.png
+
+On the extracted netlist the integrator's gain at X is 4.8% below the schematic at ss_hot
+(integrator_noise bench), from about 140 fF on each X node and 46 fF of coupling across Cint.
+The channel's benches still run the schematic, so Cint has not been centred on the extracted
+block yet.
 
 Stator mismatch
 ---------------

@@ -130,12 +130,18 @@ Second cut: reference, CMFB clocks and cost
   50 uA with a wider input pair (gm about 0.5 mS). The step bench prints this drift as
   ``vcm_drift``.
 - **CMFB clocked at every CLK edge.** The refresh pair toggled eight times a frame, once in the
-  middle of SN2. The sequencer now gives REFRESH, high in the second half of tick 0 only, and
-  at every low half of CLK while reset holds RS. The switch driver takes its CMFB clocks from
-  REFRESH through its own level shifter, and the CLK level shifter is gone. No CMFB edge falls
-  inside a phase change, SN1 or SN2. The output common mode still settles by about half its
-  error per frame after the release (110 mV over six frames at tt, step bench), because VCM and
-  BN are still moving while reset refreshes the CMFB. The differential output does not see it.
+  middle of SN2. The sequencer now gives REFRESH, high in the second half of tick 0 only. The
+  switch driver takes its CMFB clocks from REFRESH through its own level shifter, and the CLK
+  level shifter is gone. No CMFB edge falls inside a phase change, SN1 or SN2. The output common
+  mode settles by about half its error per frame after the release (110 mV over six frames at
+  tt, step bench), while the differential output does not see it.
+- **Refresh in reset.** REFRESH also runs at every low half of CLK while reset holds RS. It
+  makes the wake-up dearer (5,546 time points and 219 s before the first frame against 3,647 and
+  112 s without it, cost bench, tt), and because VCM and BN still settle then, the integrator's
+  output common mode is still 0.26 V below VCM at the first frame (review case CR-6). A run
+  without it lost the first frame at ss_hot, but so did a run with it (next entries), so the
+  refresh in reset is not what saves that frame. It stays because every corner has been run
+  with it.
 - **CMFB edges inside the end of RS.** The first REFRESH ended on the edge that starts SN1. At
   ff_cold CM2 then opened 0.95 ns before RSI, and CM1 closed 1.02 ns before RSO, inside SN1
   (review case CR-2, switch_driver bench). REFRESH now ends on the edge that starts tick 1,
@@ -146,22 +152,31 @@ Second cut: reference, CMFB clocks and cost
   the preamp's output wire load grew from 40 to 60 fF to carry its share, and the integrator's
   wire loads now come from extraction only.
 - **Simulation cost.** Four frames of the channel at rest at tt (cost bench, ``make cost``)
-  took 2,061 time points a frame (about 1,530 accepted) with ``reltol`` of 1e-4 and the time step
-  capped at 5 ns by the ``tran`` line. ``reltol`` of 3e-4 brought that to 1,459, and a 20 ns cap
-  to 1,366. The step bench at tt then held about 1,010 accepted points a frame: about 340 at
-  the refresh edge and SN1, 270 at SN2, 360 at the start of RS and 36 in the rest of the frame.
-  The wake-up before the first frame costs about 1,800 points. These runs shared the machine
-  with up to seven others, so their CPU seconds are not quoted.
+  took 2,061 time points a frame (about 1,530 accepted) on the first cut's settings, ``reltol`` of
+  1e-4 with the time step capped at 5 ns by the ``tran`` line. ``reltol`` of 3e-4 brought that to
+  1,459 and a 20 ns cap to 1,366 (about 1,010 accepted), but 3e-4 stopped transients with
+  'timestep too small' (below), so the project keeps 1e-4 with the 20 ns cap. The cost bench
+  then gave 1,524 accepted and 570 rejected time points, 7,470 iterations and 36.6 s of CPU a
+  frame, with the machine shared by other runs. The
+  aim of 1,000 accepted points a frame is not met (signoff/pending).
 - **Offset from fewer frames.** The offset bench now runs two levels (-50 and +50 fF) instead of
   three, 6.4 us instead of 8.4 us a mismatch sample.
 - **Step bench shortened.** With the VCM buffer the step bench no longer needs RST_N held
-  4.6 us. It releases RST_N at 1.6 us like the other channel benches, which saves 4 us of every
-  step run.
-- **Transient stopped at VSENSE with reltol of 3e-4.** The selftest bench at tt stopped with
-  'timestep too small, trouble with node vsense' at 5.638 us, a mismatch sample of transfer at
-  ff_cold at 1.004 us, and the switch_driver bench at ff_cold at 0.758 us. The bench's 100 nF
-  decoupling capacitor had no series resistance, so at picosecond steps its companion
-  conductance was about 1e5 S against femtofarad nodes. With 0.1 ohm of ESR, as a ceramic
-  capacitor has, each of the three runs passed its failing point (scratch reruns of the same
-  decks, tt and ff_cold). A 1e12 ohm shunt on every node (``rshunt``) also passed them, and so
-  did a 10 ns step cap, but both treat the symptom.
+  4.6 us after the supplies. It holds it 1.6 us (see the ss_hot entry below), which saves 3 us
+  of every step run.
+- **Transient stopped with reltol of 3e-4.** The selftest bench at tt stopped with 'timestep
+  too small, trouble with node vsense' at 5.638 us, a mismatch sample of transfer at ff_cold at
+  1.004 us, and the switch_driver bench at ff_cold at 0.758 us. The bench's 100 nF decoupling
+  capacitor had no series resistance, so at picosecond steps its companion conductance was
+  about 1e5 S against femtofarad nodes. With 0.1 ohm of ESR, as a ceramic capacitor has, the
+  three runs passed their failing points (scratch reruns of the same decks). The switch_driver
+  bench still stopped at tt and ss_cold with 3e-4, with 2e-4 at ff_cold, and with 3e-4 and a
+  1e12 ohm shunt on every node at tt. With 1e-4 and the ESR it ran at all four corners, so
+  ``reltol`` went back to 1e-4 and the ESR stays.
+- **First frame lost at ss_hot after a short reset.** With RST_N released 0.6 us after the
+  supplies, the step bench at ss_hot gave follower outputs of 2.87 and 3.00 V in the first frame
+  and a first sample of -149.8 mV against -547.7 mV settled, a step error of 36 to 38% (step,
+  sim), with or without the refresh in reset. From the second frame on the samples were right.
+  With RST_N held 1.6 us after the supplies the first sample was within 0.12 mV (0.011% of the
+  span, scratch rerun of the same deck), and with 4.6 us within 0.11 mV. The step bench holds
+  RST_N 1.6 us, and the datasheet asks for that hold when the first frame is used.

@@ -148,9 +148,10 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        they get cheaper, and with a longer wake-up in every bench CI grows to about 4.5 hours
        of CPU.
      - blocks CI on a 2-core machine
-     - ``reltol`` of 3e-4 and a 20 ns step cap in every channel bench, no CMFB or CLK edges
-       outside the phase changes and one refresh, the offset bench on two levels, the step
-       bench without its 4 us reset hold.
+     - A 20 ns step cap in every channel bench, no CMFB or CLK edges outside the phase changes
+       and one refresh, the offset bench on two levels, the power bench on
+       three frames, the step bench without its 4 us reset hold. ``reltol`` of 3e-4 saved 30%
+       more but stopped transients, so it was dropped.
      - ``make cost``; the CI wall time and CPU in doc/design_notes.rst.
    * - CR-1
      - The switch driver lost its CLK port and gained REFRESH, but the switch_driver bench kept
@@ -170,8 +171,8 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - With CLK from power-up, REFRESH toggles at every CLK period through reset, which made the
        step bench's 5.6 us reset cost 9,628 time points instead of 3,433.
      - risk to CI time
-     - The step bench releases RST_N at 1.6 us like the other channel benches, so its reset
-       carries six refresh pulses. CLK still runs from power-up, as on a board.
+     - The step bench holds RST_N 2.6 us instead of 5.6 us, so its reset carries ten refresh
+       pulses. CLK still runs from power-up, as on a board.
      - ``make cost`` (wake-up points); step bench at every corner.
    * - CR-4
      - The VCM buffer is a feedback amplifier, and no bench showed its loop.
@@ -191,6 +192,6 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        VCM still settle, and the error halves once a frame after that. The differential output
        of frames 0 and 1 agreed within 0.1 mV.
      - cosmetic
-     - Comments reworded. The settling of the output common mode is in the datasheet's wake-up
-       time.
+     - Comments reworded. The settling of the output common mode is in the datasheet's
+       wake-up time.
      - Step bench, ``vcm_drift`` and the differential step error at every corner.

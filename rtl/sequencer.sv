@@ -35,11 +35,11 @@ module sequencer (
     end
 
     // CMFB REFRESH
-    // High in the second half of tick 0 only, so it ends on the rising edge that starts tick 1,
-    // where no other switch moves. The low half of CLK gates it: the registered terms change only
-    // after a rising edge, when CLK already blocks the gate. Reset holds tick at 3, so no refresh
-    // runs while VCM and the bias are still settling.
-    assign refresh = rs & ~clk & (tick == 2'd0);
+    // High in the second half of tick 0, and at every low half of CLK while reset holds RS, so the
+    // common-mode loops are near their level when the first frame starts. It ends on the rising
+    // edge that starts tick 1, where no other switch moves. The low half of CLK gates it: the
+    // registered terms change only after a rising edge, when CLK already blocks the gate.
+    assign refresh = rs & ~clk & (tick != 2'd1);
 
     // TEST SYNCHRONISER
     logic test_meta;
