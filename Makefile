@@ -46,8 +46,9 @@ cost: build
 
 # CROSSINGS
 # Each block's bench away from the locked corners, once, outside CI.
+CROSSINGS_JOBS ?= 2
 crossings: build
-	signoff run runs/crossings.toml
+	signoff run runs/crossings.toml -j $(CROSSINGS_JOBS)
 
 # CHECKS
 test: deps

@@ -25,8 +25,8 @@ XMP1 OUTP IB VDD VDD sg13_hv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u 
 XMP2 OUTN IB VDD VDD sg13_hv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ matches XMP1
 * XMX1 and XMX2 pull the outputs down when CMC rises. In the unity-gain connection the outputs
 * could otherwise rise to VDD at power-up, cut off the input pair and latch there.
-XMX1 OUTP CMC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA at the bias level, milliamperes with CMC near VDD
-XMX2 OUTN CMC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMX1
+XMX1 OUTP CMC VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA at the bias level; 2 um only matched XMP1 at ss, 125 C with bcs passives and latched
+XMX2 OUTN CMC VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMX1
 
 * COMPENSATION
 XRZ1 firstp zerop VSS rppd w=1u l=14u $ about 3.7 kOhm, zero near 45 MHz

@@ -180,3 +180,72 @@ Second cut: reference, CMFB clocks and cost
   With RST_N held 1.6 us after the supplies the first sample was within 0.12 mV (0.011% of the
   span, scratch rerun of the same deck), and with 4.6 us within 0.11 mV. The step bench holds
   RST_N 1.6 us, and the datasheet asks for that hold when the first frame is used.
+
+Crossings
+---------
+
+We ran each block's bench once at the crossings of the specification's ranges that no locked
+corner holds (``make crossings``, runs/crossings.toml, schematic): ss, -40 C at 3.0 and 3.6 V;
+ff, 125 C, 3.0 V with VDDL 1.08 V; ss MOS with bcs passives at 125 C; ff MOS with wcs passives
+at -40 C; and the level shifters at 3.6 V with VDDL 1.08 V (ss and sf, -40 C) and at 3.0 V with
+1.32 V (ff, 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 3.0 V
+     - ss, -40 C, 3.6 V
+     - ff, 125 C, 3.0 V
+     - ss, bcs, 125 C
+     - ff, wcs, -40 C
+   * - Start-up ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - Smallest edge gap, ns
+     - 6.15
+     - 5.80
+     - 5.03
+     - 5.48
+     - 5.17
+   * - Follower headroom, V
+     - 0.474
+     - 0.852
+     - 0.677
+     - 0.547
+     - 0.985
+   * - Noise, fF
+     - 0.0254
+     - 0.0253
+     - 0.0328
+     - 0.0332
+     - 0.0251
+   * - OTA DC gain, dB / GBW, MHz
+     - 84.8 / 46.0
+     - 85.4 / 47.5
+     - 81.5 / 63.1
+     - 82.3 / 61.7
+     - 85.0 / 49.2
+   * - OTA common mode after power-up, mV
+     - -4.2
+     - -6.0
+     - -8.4
+     - +1542, then -7.1
+     - -6.9
+
+The level shifters gave a smallest edge gap of 4.77 ns at sf, -40 C, 3.6 V with VDDL 1.08 V.
+The switch driver and sample-and-hold figures are from the circuits as they stood before the
+CMFB clocks moved to REFRESH. Two failures came out:
+
+- **OTA latched at power-up at ss, 125 C with bcs passives.** In the auto-zero connection the
+  outputs sat at 2.65 V with VDD at 3.0 V and the input pair off. The bias current there is
+  1.9 times its value at ss, -40 C, and the output clamp XMX1/XMX2 (2/2 um) could only match
+  the 110 uA of the output PMOS. The clamp is now 4/2 um. The ota_ac bench then settled to
+  -7.1 mV at that crossing, and GBW at ss_hot stayed at 42.0 MHz (ota_ac, sim). Row
+  ``ota_cm_startup`` keeps the case at the locked corners.
+- **Loop bench without an operating point at ss, -40 C.** At 3.6 V the bench stopped at its own
+  operating-point check, and at 3.0 V every analysis started from ngspice's fallback, so the
+  margins there are not trusted (signoff/pending).

@@ -56,8 +56,9 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        cross-coupled pull-ups that see 3.6 V, a pairing the locked corners never make.
      - breaks function (risk)
      - Level shifters with weak, long pull-ups sized at that crossing.
-     - ``switch_driver`` bench run once at VDD 3.6 V with VDDL 1.08 V (ss and sf, -40 C) and
-       at ff, 125 C, 3.0 V with 1.32 V. Results in doc/design_notes.rst.
+     - ``make crossings``: the ``switch_driver`` bench at VDD 3.6 V with VDDL 1.08 V (ss and
+       sf, -40 C) and at ff, 125 C, 3.0 V with 1.32 V, smallest gap 4.77 ns. Results in
+       doc/design_notes.rst.
    * - DR-6
      - The reference pair follows the cmim corner and the sensor does not, so unequal stator
        parasitics turn the common-mode residue into offset, about 2.7 fF per 0.5 pF.

@@ -45,7 +45,9 @@ not met yet, and parts not built yet, are listed in `signoff/pending`.
 | Integrator DRC and LVS | zero errors, match | zero errors, match | | run of signoff/integrator.toml |
 
 The ss_hot and ff_cold transfer runs used `reltol` of 3e-4, the others 1e-4, the project's
-setting (doc/design_notes.rst). The offset over the mismatch run, the channel's noise estimate,
+setting (doc/design_notes.rst). The OTA's output clamp was widened after the channel runs above,
+for a latch found at the crossings; the loop bench and the drawn integrator's configuration were
+run again with it (loop: 63.0 degrees at tt and 61.5 at ff_cold, sim). The offset over the mismatch run, the channel's noise estimate,
 the phase margins and the 25 kHz SINAD were not simulated on this cut outside the whole run. On
 the first cut a whole run gave an offset of 0.14 fF with a sigma of 0.34 fF over 30 samples,
 and the sine bench gave a SINAD of 77.0 dB at tt (sine, sim).
