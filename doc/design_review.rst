@@ -196,3 +196,22 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - Comments reworded. The settling of the output common mode is in the datasheet's
        wake-up time.
      - Step bench, ``vcm_drift`` and the differential step error at every corner.
+   * - R3-3
+     - The loop bench was generated with its own copy of the capacitor sizes (Cint 1.53 pF
+       against the integrator's 1.60 pF), its six OTA copies shared one VCM node, and each AC
+       run excited all six loops at once.
+     - risk to the phase-margin rows
+     - Open. The integrator and the preamp are now an OTA and a network subcircuit each, so a
+       bench can break the loop between them and take every capacitor and switch from the
+       circuits, one bias instance a case. That bench is not finished, so CI still runs the
+       generated one.
+     - ``loop`` bench at every corner (generated version); signoff/pending.
+   * - RV-2
+     - With VCM stiff, the X clamp loads the integrator's common-mode loop with the whole of C_H
+       in SN1 (the reviewer estimated 44 degrees at ff_cold against 45), and in RS Cint and C_H
+       both go to VCM while no row covers RS.
+     - blocks ``pm_integrator_cm`` (risk)
+     - The generated loop bench with the buffered VCM gave 56.6 degrees at ff_cold and 58.1 at
+       tt, so no OTA change was needed for SN1 and SN2. The RS case and the buffer's own loop
+       (88 to 96 degrees in a review run) wait for the new bench.
+     - ``loop`` bench at every corner, row ``pm_integrator_cm``; signoff/pending.
