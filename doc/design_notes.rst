@@ -180,6 +180,29 @@ Second cut: reference, CMFB clocks and cost
   With RST_N held 1.6 us after the supplies the first sample was within 0.12 mV (0.011% of the
   span, scratch rerun of the same deck), and with 4.6 us within 0.11 mV. The step bench holds
   RST_N 1.6 us, and the datasheet asks for that hold when the first frame is used.
+- **Loop bench rebuilt from the circuits.** The hand-written bench gave, at tt, ss_hot, ff_cold
+  and ss_cold: pm_integrator 77.8, 79.3, 75.0 and 76.9 degrees, pm_integrator_cm (lowest of RS,
+  SN1 and SN2) 65.0, 67.1, 63.2 and 65.9, pm_preamp 69.3, 68.0, 67.2 and 71.6, pm_preamp_cm
+  88.8, 89.0, 88.2 and 90.1, pm_vcm 88.0, 88.3, 87.7 and 88.2, GBW 54.4, 41.8, 71.6 and 45.8 MHz
+  and DC gain 84.2, 82.6, 84.7 and 84.6 dB (loop, sim). A run takes about a minute at tt and
+  4 to 5.5 minutes at ss_cold, where every operating point needs gmin stepping. On the way:
+
+  - ngspice's fallback operating point cannot move current through the 1e9 H DC paths, so it
+    left the integrator's outputs 0.27 V below VCM and gave wrong margins without a warning.
+    The bench now sets nodesets and quits when an operating point is off VCM by over 0.1 V.
+  - A common-mode DC path through an inductor let the operating point settle with BN at
+    -1.28 V, pulled through the refresh switches. It goes through 10 MOhm now.
+  - The preamp closed at unity gain through its real switches had no operating point at
+    ss_cold, so its inputs are coupled through a bench-only 1 F with their own DC path.
+  - KLU failed at ss_cold with a singular matrix at the CMFB nodes, so the bench uses the
+    default solver.
+  - Nine instances side by side took 6 min 47 s at tt. One instance with the cases set in turn
+    gives the same figures in about a minute.
+  - Below about 100 kHz the common-mode return ratio is negative in SN1, SN2 and the preamp,
+    because the floating summing nodes follow the output common mode. The Nyquist plot
+    encircles -1 once counter-clockwise, so the loops are stable, but only conditionally.
+  - The SN1 differential margin rests on the X clamp's on-resistance. With an ideal clamp it
+    was 65.4 degrees at tt against 80.4 with the real switch.
 
 Crossings
 ---------
@@ -246,6 +269,7 @@ CMFB clocks moved to REFRESH. Two failures came out:
   the 110 uA of the output PMOS. The clamp is now 4/2 um. The ota_ac bench then settled to
   -7.1 mV at that crossing, and GBW at ss_hot stayed at 42.0 MHz (ota_ac, sim). Row
   ``ota_cm_startup`` keeps the case at the locked corners.
-- **Loop bench without an operating point at ss, -40 C.** At 3.6 V the bench stopped at its own
-  operating-point check, and at 3.0 V every analysis started from ngspice's fallback, so the
-  margins there are not trusted (signoff/pending).
+- **Loop bench without an operating point at ss, -40 C.** A draft of the loop bench stopped at
+  its own operating-point check at 3.6 V and started every analysis from ngspice's fallback at
+  3.0 V. The finished bench converges at every crossing and meets every row there, lowest
+  pm_preamp 62.3 degrees at ss MOS with bcs passives (loop, sim at the crossings).

@@ -201,17 +201,19 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        against the integrator's 1.60 pF), its six OTA copies shared one VCM node, and each AC
        run excited all six loops at once.
      - risk to the phase-margin rows
-     - Open. The integrator and the preamp are now an OTA and a network subcircuit each, so a
-       bench can break the loop between them and take every capacitor and switch from the
-       circuits, one bias instance a case. That bench is not finished, so CI still runs the
-       generated one.
-     - ``loop`` bench at every corner (generated version); signoff/pending.
+     - The integrator and the preamp are each an OTA and a network subcircuit, and the loop
+       bench is hand-written around them: bias, ota_core, ota_cmfb, integrator_network,
+       preamp_network and sample_hold as the channel wires them, one loop excited a run, the
+       phase and the sensor set from the control section. Exciting all six loops at once had
+       cost the common-mode loop about 8 degrees.
+     - ``loop`` bench at every corner; run once at the crossings.
    * - RV-2
      - With VCM stiff, the X clamp loads the integrator's common-mode loop with the whole of C_H
        in SN1 (the reviewer estimated 44 degrees at ff_cold against 45), and in RS Cint and C_H
        both go to VCM while no row covers RS.
      - blocks ``pm_integrator_cm`` (risk)
-     - The generated loop bench with the buffered VCM gave 56.6 degrees at ff_cold and 58.1 at
-       tt, so no OTA change was needed for SN1 and SN2. The RS case and the buffer's own loop
-       (88 to 96 degrees in a review run) wait for the new bench.
-     - ``loop`` bench at every corner, row ``pm_integrator_cm``; signoff/pending.
+     - No OTA change was needed. The common-mode loops are measured in RS, SN1 and SN2 with VCM
+       from the real buffer, lowest 63.15 degrees (ff_cold, SN1 with the sensor, RS 63.28). The
+       estimate of 44 degrees came from the coupled excitation and the ideal clamp of the old
+       bench. The buffer's own loop has 87.7 to 88.3 degrees.
+     - ``loop`` bench at every corner, rows ``pm_integrator_cm`` and ``pm_vcm``.
