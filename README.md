@@ -39,6 +39,8 @@ not met yet, and parts not built yet, are listed in `signoff/pending`.
 | VCM drift at the X clamp opening | 2 mV | 0.46 / 0.54 / 0.21 mV | tt / ss_hot / ff_cold | step, sim |
 | Test level +50 fF / -50 fF | 276 to 324 mV | +297.8 / -297.8 mV | tt | selftest, sim |
 | Power | 3 mW | 2.33 mW | tt | power, sim |
+| Integrator phase margin, differential / common mode | 55 / 45 deg | 75.0 / 63.2 deg (lowest) | ff_cold | loop, sim |
+| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 88.2 deg (lowest) | ff_cold | loop, sim |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | tt, ss_cold | startup, sim |
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
 | Integrator noise in 25 kHz, extracted, estimate from .noise | 0.2 fF | 0.045 fF | ss_hot | integrator_noise, run of signoff/integrator.toml |
@@ -46,8 +48,9 @@ not met yet, and parts not built yet, are listed in `signoff/pending`.
 
 The ss_hot and ff_cold transfer runs used `reltol` of 3e-4, the others 1e-4, the project's
 setting (doc/design_notes.rst). The OTA's output clamp was widened after the channel runs above,
-for a latch found at the crossings; the loop bench and the drawn integrator's configuration were
-run again with it (loop: 63.0 degrees at tt and 61.5 at ff_cold, sim). The offset over the mismatch run, the channel's noise estimate,
+for a latch found at the crossings. The loop bench and the drawn integrator's configuration ran
+with it: the integrator's differential margin is 75.0 degrees and its common-mode margin 63.2
+degrees at ff_cold, the lowest corner, and the VCM buffer's margin 87.7 degrees (loop, sim). The offset over the mismatch run, the channel's noise estimate,
 the phase margins and the 25 kHz SINAD were not simulated on this cut outside the whole run. On
 the first cut a whole run gave an offset of 0.14 fF with a sigma of 0.34 fF over 30 samples,
 and the sine bench gave a SINAD of 77.0 dB at tt (sine, sim).
