@@ -50,10 +50,12 @@ The ss_hot and ff_cold transfer runs used `reltol` of 3e-4, the others 1e-4, the
 setting (doc/design_notes.rst). The OTA's output clamp was widened after the channel runs above,
 for a latch found at the crossings. The loop bench and the drawn integrator's configuration ran
 with it: the integrator's differential margin is 75.0 degrees and its common-mode margin 63.2
-degrees at ff_cold, the lowest corner, and the VCM buffer's margin 87.7 degrees (loop, sim). The offset over the mismatch run, the channel's noise estimate,
-the phase margins and the 25 kHz SINAD were not simulated on this cut outside the whole run. On
-the first cut a whole run gave an offset of 0.14 fF with a sigma of 0.34 fF over 30 samples,
-and the sine bench gave a SINAD of 77.0 dB at tt (sine, sim).
+degrees at ff_cold, the lowest corner, and the VCM buffer's margin 87.7 degrees (loop, sim).
+
+The offset over the mismatch run, the channel's noise estimate and the 25 kHz SINAD were not
+simulated on this cut outside the whole run. On the first cut a whole run gave an offset of
+0.14 fF with a sigma of 0.34 fF over 30 samples, and the sine bench gave a SINAD of 77.0 dB at
+tt (sine, sim).
 
 ## Use
 
