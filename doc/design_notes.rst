@@ -159,8 +159,10 @@ Second cut: reference, CMFB clocks and cost
   then gave 1,524 accepted and 570 rejected time points, 7,470 iterations and 36.6 s of CPU a
   frame, with the machine shared by other runs. The
   aim of 1,000 accepted points a frame is not met (signoff/pending).
-- **Offset from fewer frames.** The offset bench now runs two levels (-50 and +50 fF) instead of
-  three, 6.4 us instead of 8.4 us a mismatch sample.
+- **Offset from two levels broke its post.** To save frames the offset bench was cut to two
+  levels (-50 and +50 fF). The whole run of .ci/run then failed: the post's line fit needs three
+  distinct inputs, so none of the 30 mismatch samples gave an offset. The bench is back on three
+  levels (8.4 us a sample).
 - **Step bench shortened.** With the VCM buffer the step bench no longer needs RST_N held
   4.6 us after the supplies. It holds it 1.6 us (see the ss_hot entry below), which saves 3 us
   of every step run.

@@ -150,7 +150,7 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        of CPU.
      - blocks CI on a 2-core machine
      - A 20 ns step cap in every channel bench, no CMFB or CLK edges outside the phase changes
-       and one refresh, the offset bench on two levels, the power bench on
+       and one refresh, the power bench on
        three frames, the step bench without its 4 us reset hold. ``reltol`` of 3e-4 saved 30%
        more but stopped transients, so it was dropped.
      - ``make cost``; the CI wall time and CPU in doc/design_notes.rst.
