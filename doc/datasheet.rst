@@ -225,12 +225,13 @@ Stator mismatch
 ---------------
 
 The reference pair follows the cmim corner and the sensor does not, so a sensor with unequal
-stator parasitics turns the common-mode charge residue into offset. At tt (offset bench, sim,
-one plain run each) the offset is 0.10 fF with 5.0 pF on both stators, 0.64 fF with 5.0 and
-5.5 pF, and 1.16 fF with 5.0 and 6.0 pF, about 1.1 fF per pF of mismatch, while the gain rises
-by 3% per pF. The cmim corners, where the reference pair's residue is largest, have not been
-simulated with unequal stators yet, so the stator mismatch that the 8 fF offset limit allows
-is not stated here.
+stator parasitics can turn the common-mode charge residue into offset. On the first cut, with
+VCM from the divider alone, the offset at tt was 0.64 fF with 5.0 and 5.5 pF and 1.16 fF with
+5.0 and 6.0 pF. With the VCM buffer it is below 0.001 fF in both cases (offset bench, sim, tt,
+no mismatch). The cmim corners, where the reference pair's residue is largest, have not been
+simulated with unequal stators, so the stator mismatch that the 8 fF offset limit allows is not
+stated here.
+
 
 Curves
 ------
