@@ -36,9 +36,9 @@ XC3 VCM VSS cap_cmim w=81.6u l=81.6u $ 10 pF, carries each reset's charge until 
 
 .subckt vcm_buffer VDD VSS PBIAS INP INN OUT
 XMV1 vtail PBIAS VDD VDD sg13_hv_pmos w=80u l=4u ng=10 as=17.6p ad=17.6p ps=102.4u pd=102.4u $ ten units of the bias PMOS, 50 uA, slews the reset capacitance at wake-up
-XMV2 vmirror INP vtail vtail sg13_hv_pmos w=80u l=1u ng=8 as=17.6p ad=15.2p ps=96.8u pd=81.52u $ gm near 0.5 mS at 25 uA, 8 MHz into 10 pF
+XMV2 vmirror INP vtail vtail sg13_hv_pmos w=80u l=1u ng=8 as=17.6p ad=15.2p ps=96.8u pd=81.52u $ 25 uA a side; the loop bench puts the crossover at 0.9 to 5.3 MHz
 XMV3 OUT INN vtail vtail sg13_hv_pmos w=80u l=1u ng=8 as=17.6p ad=15.2p ps=96.8u pd=81.52u $ matches XMV2
-XMV4 vmirror vmirror VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=1.76p ad=1.76p ps=11.52u pd=11.52u $ mirror pole far above the 8 MHz crossover
+XMV4 vmirror vmirror VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=1.76p ad=1.76p ps=11.52u pd=11.52u $ mirror pole far above the buffer's crossover
 XMV5 OUT vmirror VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=1.76p ad=1.76p ps=11.52u pd=11.52u $ matches XMV4
 XCW1 vtail VSS cparasitic c=10f
 .ends vcm_buffer
