@@ -275,3 +275,35 @@ CMFB clocks moved to REFRESH. Two failures came out:
   its own operating-point check at 3.6 V and started every analysis from ngspice's fallback at
   3.0 V. The finished bench converges at every crossing and meets every row there, lowest
   pm_preamp 62.3 degrees at ss MOS with bcs passives (loop, sim at the crossings).
+
+Where a frame's time goes
+-------------------------
+
+We looked at the cost of a frame again, on the cost deck with more ``rusage`` stops and the
+time points written out (scratch runs at tt, schematic, machine shared with two other runs).
+
+- **Time points of one frame.** Of 1,526 accepted points in the second frame, 471 fall in the
+  30 ns after the change from SN2 to RS, 357 at the change to SN2, 167 at the change to SN1,
+  171 and 185 at the two REFRESH edges, and about 175 spread over the rest of the frame. A bare
+  CMFB edge costs about as much as the change to SN1.
+- **Wake-up.** The first 0.5 us of the supply ramp took 30.8 s of CPU, the next 0.5 us 32.8 s,
+  and the reset until t0 another 38.4 s. Frames then took 37.7, 37.9 and 40.5 s. Without the
+  refresh in reset the time to t0 fell from 102 to 38 s, but the first three frames took 40.7,
+  45.7 and 43.4 s while the common mode settled, so the whole run to 4.625 us saved only 3%
+  (211 against 218 s). The refresh in reset stays.
+- **No gain from ``itl4``.** An iteration limit of 40 gave the same iteration count to the
+  last digit, so no time step is rejected for want of Newton iterations.
+- **Looser charge tolerance stops the transient (attempts 2 and 3).** ``chgtol`` sets the floor
+  of the truncation-error tolerance, and the switch driver's logic nodes sit on it. Power-up
+  and three frames took 224.5 s with the default 1e-14, 144.9 s with 1e-13, 86.7 s with 1e-12
+  and 56.9 s with 1e-11, and moved the +50 fF output by -6 uV, -30 uV and -53 uV from 297.856
+  mV. With 1e-12 the transient stopped with 'timestep too small, trouble with node vsense' in
+  transfer at tt (0.45 us) and at ff_cold (0.195 us), and in step at ff_cold (0.195 us). The
+  same stop came with 1 nF or no decoupling on VSENSE, with 1 ohm of source resistance, with
+  the NMOS helpers of the sense drives removed, with ``method=trap``, ``gmin`` of 1e-10,
+  ``itl4`` of 100, ``rshunt`` of 1e12 and with KLU. Only an ideal source on VSENSE, which is no
+  real source impedance, ran past it. With 1e-13 the step bench at ff_cold passed (step error
+  0.0039%, where the last whole run gave 0.00055%), but transfer at ff_cold stopped at 3.383 us, 8 ns into the change
+  to SN2, again at vsense. ngspice reads ``chgtol`` only when an analysis starts, so a bench
+  cannot keep the default through the power-up and loosen it after. The project keeps the
+  default. The first attempt, ``reltol`` of 3e-4, is in the entry on the second cut above.
