@@ -98,6 +98,10 @@ Benches and simulation time
   0.34% at tt (first sample 4.1 mV off), so the drift follows the reset release rather than the
   supply ramp. A suspect is the switched-capacitor CMFB, whose clocks only run once CLK does
   (4 ticks before the release in the benches). The row stays open in signoff/pending.
+- **Resistor noise in .noise.** The kit's rppd is a Verilog-A model (r3_cmc), and a model
+  compiled without its noise sources would leave the divider and the OTA's nulling resistors
+  silent. A lone rppd (w 0.5 um, l 50 um, 25.53 kOhm at tt and 27 C) gave 20.572 nV/rtHz in
+  .noise, which is 4kTR to five digits (scratch deck), so the noise bench counts them.
 - **Noise referred twice.** The integrator-output estimate counted wideband noise that the
   preamp filters, and adding the preamp-output estimate to it counted the integrator twice.
   The figure is now the preamp-output estimate alone, referred through both gains; the
