@@ -79,9 +79,11 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - risk to CI time
      - One warm-up and one measured frame a level, one job a mismatch sample, planted circuit
        faults on short benches.
-     - Each run's log is kept in build/signoff/erips/. The whole CI takes far longer than the
-       30 minutes aimed at (doc/design_notes.rst), and the one-frame against three-frame
-       comparison is listed in signoff/pending.
+     - The step bench compares the first frame after a full-scale step with the fourth frame
+       at that level, at every corner, against the function row's 0.1% (worst 0.011% at ss_hot
+       in the whole run of the second cut). Each run's log is kept in build/signoff/erips/. The
+       whole CI takes far longer than the 30 minutes aimed at (design notes, 'Where a frame's
+       time goes'), and that aim is listed in signoff/pending.
    * - DR-9
      - A tester that judged each test level alone would reject dies inside the 8 fF offset
        limit.
