@@ -1,6 +1,14 @@
 ERIPS loop gains: integrator, preamplifier and VCM buffer in every phase of the frame
 .param vdd=3.3
 
+* INTEGRATOR NETWORK FROM THE SCHEMATIC
+* The extracted integrator is one flat subcircuit, so its loops cannot be cut between the OTA and
+* the network. phase_loops therefore takes integrator_network from the schematic, which carries no
+* wire loads, so every margin but pm_vcm is a schematic figure. signoff drops the schematic
+* integrator from this include and supplies the configured one, so phase_vcm runs the extracted
+* integrator.
+.include ../circuits/integrator.sp
+
 * CHANNEL WITH ITS LOOPS CUT
 * Bias, integrator, preamplifier and sample-and-hold as the channel wires them. Each OTA is its
 * core and its CMFB joined through a loop break, so its common-mode loop can be cut at the
