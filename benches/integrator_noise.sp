@@ -59,6 +59,11 @@ L4 vcm xn 1e9
 BCI ci_dc 0 V = 0.5*(v(xint.outp) + v(xint.outn)) - v(vcm) + v(xint.xota.bn)
 L5 ci_dc xint.xota.cmc 1e9
 
+* STARTING POINT
+* The CMFB's DC path also holds an operating point with BN below ground and both integrator
+* outputs at VSS, which the extracted integrator reached at ss_hot. The outputs start at VCM.
+.nodeset v(xint.outp)={0.37*vdd} v(xint.outn)={0.37*vdd}
+
 * ESTIMATE
 * The X nodes are clamped at the end of SN1 and read at the end of SN2, 250 ns later, so the
 * output psd is weighted by 4 sin^2(pi f hold), sampled at 1 MHz, folded into 0 to 500 kHz and

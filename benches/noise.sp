@@ -51,6 +51,12 @@ BCP cp_dc 0 V = 0.5*(v(pp) + v(pn)) - v(vcm) + v(xpre.xota.bn)
 L7 ci_dc xint.xota.cmc 1e9
 L8 cp_dc xpre.xota.cmc 1e9
 
+* STARTING POINT
+* Each CMFB's DC path also holds an operating point with BN below ground and both outputs at
+* VSS. With the extracted integrator at ss_hot the integrator's own noise bench reached it, and
+* this bench did in the preamp once the integrator started right. Both OTAs' outputs start at VCM.
+.nodeset v(xint.outp)={0.37*vdd} v(xint.outn)={0.37*vdd} v(pp)={0.37*vdd} v(pn)={0.37*vdd}
+
 .control
 ac lin 1 10k 10k
 let k_int = 1.5 * mag(v(xint.outp) - v(xint.outn)) / 10
