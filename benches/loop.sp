@@ -6,7 +6,8 @@ ERIPS loop gains: integrator, preamplifier and VCM buffer in every phase of the 
 * the network. phase_loops therefore takes integrator_network from the schematic, which carries no
 * wire loads, so every margin but pm_vcm is a schematic figure. signoff drops the schematic
 * integrator from this include and supplies the configured one, so phase_vcm runs the extracted
-* integrator.
+* integrator. A schematic run (--schematic, the crossings) defines the network twice from the same
+* file, which ngspice accepts.
 .include ../circuits/integrator.sp
 
 * CHANNEL WITH ITS LOOPS CUT
