@@ -7,24 +7,24 @@ xnet VDD VSS VCM STP STN outp outn REF TSTP TSTN XP XN RSI RSO RSOB XC integrato
 .subckt integrator_network VDD VSS VCM STP STN outp outn REF TSTP TSTN XP XN RSI RSO RSOB XC
 
 * INTEGRATING CAPACITORS
-* 200 fF units in one common-centroid array with the test capacitors, top plates on the
+* 190 fF units in one common-centroid array with the test capacitors, top plates on the
 * summing nodes.
-XCI1_1 STP outn cap_cmim w=11.495u l=11.495u  $ eight units make 1.60 pF, which centres the typical gain on 5.93 mV/fF (run transfer at tt gave 6.20 with 1.53 pF)
-XCI1_2 STP outn cap_cmim w=11.495u l=11.495u
-XCI1_3 STP outn cap_cmim w=11.495u l=11.495u
-XCI1_4 STP outn cap_cmim w=11.495u l=11.495u
-XCI1_5 STP outn cap_cmim w=11.495u l=11.495u
-XCI1_6 STP outn cap_cmim w=11.495u l=11.495u
-XCI1_7 STP outn cap_cmim w=11.495u l=11.495u
-XCI1_8 STP outn cap_cmim w=11.495u l=11.495u
-XCI2_1 STN outp cap_cmim w=11.495u l=11.495u  $ matched to XCI1
-XCI2_2 STN outp cap_cmim w=11.495u l=11.495u
-XCI2_3 STN outp cap_cmim w=11.495u l=11.495u
-XCI2_4 STN outp cap_cmim w=11.495u l=11.495u
-XCI2_5 STN outp cap_cmim w=11.495u l=11.495u
-XCI2_6 STN outp cap_cmim w=11.495u l=11.495u
-XCI2_7 STN outp cap_cmim w=11.495u l=11.495u
-XCI2_8 STN outp cap_cmim w=11.495u l=11.495u
+XCI1_1 STP outn cap_cmim w=11.205u l=11.205u  $ eight units make 1.52 pF, which centres the typical gain on 5.93 mV/fF (transfer at tt on the extracted integrator gave 5.64 with 1.60 pF and 5.96 with 1.51 pF)
+XCI1_2 STP outn cap_cmim w=11.205u l=11.205u
+XCI1_3 STP outn cap_cmim w=11.205u l=11.205u
+XCI1_4 STP outn cap_cmim w=11.205u l=11.205u
+XCI1_5 STP outn cap_cmim w=11.205u l=11.205u
+XCI1_6 STP outn cap_cmim w=11.205u l=11.205u
+XCI1_7 STP outn cap_cmim w=11.205u l=11.205u
+XCI1_8 STP outn cap_cmim w=11.205u l=11.205u
+XCI2_1 STN outp cap_cmim w=11.205u l=11.205u  $ matched to XCI1
+XCI2_2 STN outp cap_cmim w=11.205u l=11.205u
+XCI2_3 STN outp cap_cmim w=11.205u l=11.205u
+XCI2_4 STN outp cap_cmim w=11.205u l=11.205u
+XCI2_5 STN outp cap_cmim w=11.205u l=11.205u
+XCI2_6 STN outp cap_cmim w=11.205u l=11.205u
+XCI2_7 STN outp cap_cmim w=11.205u l=11.205u
+XCI2_8 STN outp cap_cmim w=11.205u l=11.205u
 
 * REFERENCE AND TEST CAPACITORS
 * The reference units share the storage array, the test units the integrating array.
