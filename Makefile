@@ -32,8 +32,8 @@ layout: build/gds/integrator.gds doc/integrator_layout.png
 build: deps build/rtl/sequencer.vvp build/gds/integrator.gds
 
 # MAIN JOB
-# The whole channel with its sequencer at the typical corner, schematic. The 44-frame sine is
-# left to make check, which runs it whole.
+# The whole channel with its sequencer at the typical corner, with the integrator extracted. The
+# 44-frame sine is left to make check, which runs it whole.
 main: build
 	@echo "Main job: $(MAIN_BENCHES) benches of the whole channel at tt, about ten minutes"
 	signoff sim signoff/erips.toml $(MAIN_BENCHES) --corner tt

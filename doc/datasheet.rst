@@ -3,9 +3,10 @@ ERIPS datasheet
 
 ERIPS converts the capacitance change of a common-rotor half bridge into a held differential
 voltage of nominally 6.0 mV/fF, one sample a microsecond. Every figure below is from a
-schematic simulation of the whole channel (sg13_hv transistors, cmim capacitors, rppd
-resistors, estimated wire loads) with its sequencer acting through co-simulation, and names the
-bench and corner that made it. Nothing here is measured on silicon or on an extracted layout.
+simulation of the whole channel (sg13_hv transistors, cmim capacitors, rppd resistors,
+estimated wire loads) with its sequencer acting through co-simulation, and names the bench and
+corner that made it. A figure marked extracted had the integrator extracted from its layout,
+the others are schematic. Nothing here is measured on silicon.
 
 Pins
 ----
@@ -127,9 +128,11 @@ missing, empty or unreadable fails the die and is named.
 Characteristics
 ---------------
 
-Schematic simulations of the whole channel unless the bench says otherwise, each by
-``signoff sim`` of the bench alone. A blank cell was not simulated on this cut. The transfer runs
-at ss_hot and ff_cold used ``reltol`` of 3e-4, the others the project's 1e-4.
+Schematic simulations of the whole channel unless the bench says extracted, each by
+``signoff sim`` of the bench alone. The extracted runs had Cint at 1.52 pF. The schematic runs
+were made before Cint was centred on the extracted integrator, with Cint at 1.60 pF. A blank
+cell was not simulated on this cut. The runs used the project's ``reltol`` of 1e-4 unless the
+notes below say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -142,19 +145,19 @@ at ss_hot and ff_cold used ``reltol`` of 3e-4, the others the project's 1e-4.
      - Unit
      - Bench
    * - Gain
-     - 5.957
-     - 5.476
+     - 5.932
+     - 5.479
      -
-     - 6.537
+     - 6.471
      - mV/fF
-     - transfer
+     - transfer, extracted
    * - INL over +-100 fF, share of span
-     - 0.0008
-     - 0.0035
+     - 0.0007
+     - 0.0019
      -
-     - 0.0009
+     - 0.0008
      - %
-     - transfer
+     - transfer, extracted
    * - Step error, first sample after a full-scale step
      - 0.0081
      - 0.011
@@ -190,36 +193,45 @@ at ss_hot and ff_cold used ``reltol`` of 3e-4, the others the project's 1e-4.
      - 3.77
      - ns
      - switch_driver
-   * - Integrator noise in 25 kHz, extracted, estimate from .noise
+   * - Noise in 25 kHz, estimate from .noise
      -
-     - 0.045
+     - 0.034
      -
      -
      - fF rms
-     - integrator_noise (signoff/integrator.toml)
+     - noise, extracted
+   * - Integrator noise in 25 kHz, estimate from .noise
+     -
+     - 0.043
+     -
+     -
+     - fF rms
+     - integrator_noise (signoff/integrator.toml), extracted
 
 The tt, ss_cold and ff_cold step figures are from runs that released RST_N 0.6 us after the
 supplies (ss_cold with ``reltol`` of 3e-4), the ss_hot figure from a scratch rerun of the step
 deck with the 1.6 us hold that the bench now has. The switch_driver gaps are from reruns of signoff's decks with the project's settings.
-The offset over the mismatch run, the channel's noise estimate, the phase margins and the SINAD
-were simulated only in the whole run. On the first cut, a whole run gave an offset of 0.14 fF
-with a sigma of 0.34 fF over 30 samples at tt, and the sine bench gave a SINAD of 77.0 dB at tt.
+The offset over the mismatch run, the phase margins and the SINAD were simulated only in the
+whole run. On the first cut, a whole run gave an offset of 0.14 fF with a sigma of 0.34 fF over
+30 samples at tt, and the sine bench gave a SINAD of 77.0 dB at tt.
 
 Layout
 ------
 
 The integrator, with its OTA, CMFB, switches and capacitor arrays, is drawn in KLayout Python from
-the kit's cells (layout/integrator.py). Cint and Ctest share one common-centroid array of 200 fF
+the kit's cells (layout/integrator.py). Cint and Ctest share one common-centroid array of 190 fF
 units, C_H and Cref another of 250 fF units, each ringed by dummies on VSS, and the input pair is
-split ABBA BAAB. The block is 193.3 by 391.8 um (75,722 um2). A whole run of
-signoff/integrator.toml gave zero DRC errors, an LVS match and 2,118 fF of extracted wiring.
+split ABBA BAAB. The block is 193.3 by 390.6 um (75,498 um2). A whole run of
+signoff/integrator.toml gave zero DRC errors, an LVS match and 2,107 fF of extracted wiring.
 
 .. image:: integrator_layout.png
 
 On the extracted netlist the integrator's gain at X is 4.8% below the schematic at ss_hot
-(integrator_noise bench), from about 140 fF on each X node and 46 fF of coupling across Cint.
-The channel's benches still run the schematic, so Cint has not been centred on the extracted
-block yet.
+(integrator_noise bench), from about 140 fF on each X node and 44 fF of coupling across Cint.
+The channel's benches run the extracted integrator, and Cint (eight 190 fF units a side, 1.52 pF)
+is centred on it. The gain is 5.932 mV/fF at tt, 5.479 at ss_hot and 6.471 at ff_cold (transfer,
+extracted). The loop bench alone keeps the integrator's schematic network, because it cuts the
+loops between the OTA and that network.
 
 Stator mismatch
 ---------------

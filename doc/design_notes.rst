@@ -15,7 +15,7 @@ Signal path
   plates. The pull-up now takes the true step signal; the same bench then gave 6.20 mV/fF.
 - **Gain centring.** With the reference pair working, transfer at tt gave 6.20 mV/fF against
   the 5.93 mV/fF that leaves room for the cmim corners. Cint went from 1.53 pF to 1.60 pF.
-  The centre must be set again on the extracted integrator.
+  It was set again on the extracted integrator (last section).
 - **Follower output stuck near 0.9 V.** The sample-and-hold's mirror diode sat on an
   unconnected net instead of IB, so the followers' sources carried no current. Found with the
   scratch signal chain (ideal phases, behavioural OTA) before the blocks were joined.
@@ -275,3 +275,49 @@ CMFB clocks moved to REFRESH. Two failures came out:
   its own operating-point check at 3.6 V and started every analysis from ngspice's fallback at
   3.0 V. The finished bench converges at every crossing and meets every row there, lowest
   pm_preamp 62.3 degrees at ss MOS with bcs passives (loop, sim at the crossings).
+
+Channel on the extracted integrator
+-----------------------------------
+
+The channel's configuration now gives the integrator its layout, so every channel bench
+simulates the integrator as Magic extracts it from the drawn block (devices and wiring
+capacitance, no wire resistance). The other blocks stay schematic.
+
+- **Gain 5.4% low on the extracted integrator.** Transfer at tt gave 5.636 mV/fF with the
+  extracted integrator against 5.957 mV/fF on the schematic, both with Cint at 1.60 pF. The
+  extraction puts 46 fF of wiring from STP to outn in parallel with Cint, 22 fF from STN to
+  outp, and loads the X nodes. The Cint unit went from 11.495 to 11.18 um (1.51 pF), which gave
+  5.957 mV/fF, and then to 11.205 um (1.52 pF), which gave 5.932 mV/fF (transfer, tt,
+  extracted). The same size gave 6.471 mV/fF at ff_cold and 5.479 mV/fF at ss_hot (transfer,
+  extracted, ``reltol`` of 1e-4), 0.25 and 0.20 mV/fF inside the 5.28 to 6.72 mV/fF of the
+  specification. After the change a whole run of signoff/integrator.toml passed, with an LVS
+  match, no DRC error, 2,107 fF of wiring and 0.043 fF of integrator noise at ss_hot. One frame
+  of a scratch run at tt (extracted, 1.51 pF) showed the phases in order, VCM at 1.2205 V, the
+  integrator's output common mode halving its error each frame, and the summing nodes within
+  0.05 mV of each other at the end of SN2.
+- **Loop bench cannot cut the extracted integrator.** The extracted integrator is one flat
+  subcircuit, so integrator_network no longer reached the loop bench and its run stopped on an
+  unknown subcircuit. The bench now includes the integrator's schematic for its network alone.
+  The integrator's differential and common-mode loops, and the preamp's loops that hang on its X
+  nodes, are therefore still measured on the schematic network without wire loads. Only the VCM
+  buffer's loop sees the extracted integrator. At tt the bench gave pm_integrator 78.2,
+  pm_integrator_cm 65.2, pm_preamp 69.3, pm_preamp_cm 88.8 and pm_vcm 88.0 degrees (loop, tt,
+  integrator network schematic, VCM buffer's loop extracted). The same bench with every cell on
+  the schematic gave the same pm_vcm within 0.001 degree.
+- **Integrator noise bench in a latched operating point.** After the first Cint change the whole
+  run of signoff/integrator.toml failed its noise row with 32.8 fF at ss_hot. The gain at X was
+  4e-7 V/fF, with BN at -0.87 V and both OTA outputs at 6 mV. The bench's common-mode DC path
+  through 1e9 H allows this second operating point. The new extraction lists the same devices
+  and nets in another order, and ngspice's Newton iteration ended there, where the netlist of
+  the 1.60 pF layout still reached the right point. A nodeset with the outputs at VCM gave
+  0.043 fF. The channel's noise bench with the same nodeset then found the preamp in that state
+  (33,137 fF), so it starts both OTAs' outputs at VCM. It gave 0.034 fF at ss_hot (noise,
+  extracted).
+- **Simulation cost on the extracted integrator.** The cost bench at tt gave 1,526.5 accepted
+  and 566.8 rejected time points, 7,497 iterations and 41.9 s of CPU a frame, and a wake-up of
+  5,538 points and 133 s (cost, tt, extracted). The schematic run of the second cut gave 1,524
+  and 570 points and 36.6 s a frame, and 5,546 points and 219 s for the wake-up. The time points
+  agree within 1%, so the 309 wiring capacitors of the extraction add no work to the step
+  control. The CPU times follow the load of the shared machine more than the netlist. A
+  schematic rerun right after, with Cint at 1.52 pF, took 50.3 s a frame and 180 s for the
+  wake-up at the same counts (cost, tt, schematic).

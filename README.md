@@ -21,41 +21,50 @@ turns its phases into every switch edge in a fixed order.
 ```
 
 The integrator is drawn in KLayout Python from the kit's cells (layout/integrator.py, picture in
-doc/integrator_layout.png) and signed off on its own. The channel's benches still simulate its
-schematic.
+doc/integrator_layout.png) and signed off on its own. The channel's benches simulate it as
+extracted from that layout, except the loop bench, which cuts the integrator's loops on its
+schematic network.
 
 ## Results
 
-All channel figures are from schematic simulations (transistors, kit capacitors and resistors,
-estimated wire loads outside the integrator). "Run" names the bench and how it was run: *run* is
-a whole `signoff run` on a clean clone, *sim* is `signoff sim` of that bench alone. Rows that are
-not met yet, and parts not built yet, are listed in `signoff/pending`.
+Channel figures are from simulations on transistors, kit capacitors and resistors, with
+estimated wire loads outside the integrator. Where "Run" says *extracted*, the integrator was
+the netlist extracted from its layout with Cint at 1.52 pF. The other channel rows are schematic
+runs made before Cint was centred on the extracted block, with Cint at 1.60 pF and no wire loads
+in the integrator. "Run" also names the bench and how it was run: *run* is a whole `signoff run`
+on a clean clone, *sim* is `signoff sim` of that bench alone. Rows that are not met yet, and
+parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Gain | 5.28 to 6.72 mV/fF | 5.957 / 5.476 / 6.537 mV/fF | tt / ss_hot / ff_cold | transfer, sim |
-| INL over +-100 fF | 0.5% of span | 0.0008 / 0.0035 / 0.0009% | tt / ss_hot / ff_cold | transfer, sim |
+| Gain | 5.28 to 6.72 mV/fF | 5.932 / 5.479 / 6.471 mV/fF | tt / ss_hot / ff_cold | transfer, sim, extracted |
+| INL over +-100 fF | 0.5% of span | 0.0007 / 0.0019 / 0.0008% | tt / ss_hot / ff_cold | transfer, sim, extracted |
 | Step error, first sample after a full-scale step | 0.1% of span | 0.0081 / 0.011 / 0.0041% | tt / ss_hot / ff_cold | step, sim (ss_hot: scratch rerun with the 1.6 us hold) |
 | VCM drift at the X clamp opening | 2 mV | 0.46 / 0.54 / 0.21 mV | tt / ss_hot / ff_cold | step, sim |
 | Test level +50 fF / -50 fF | 276 to 324 mV | +297.8 / -297.8 mV | tt | selftest, sim |
 | Power | 3 mW | 2.33 mW | tt | power, sim |
-| Integrator phase margin, differential / common mode | 55 / 45 deg | 75.0 / 63.2 deg (lowest) | ff_cold | loop, sim |
-| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 88.2 deg (lowest) | ff_cold | loop, sim |
+| Integrator phase margin, differential / common mode | 55 / 45 deg | 75.0 / 63.2 deg (lowest) | ff_cold | loop, sim, integrator network schematic in every run |
+| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 88.2 deg (lowest) | ff_cold | loop, sim, integrator network schematic in every run |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | tt, ss_cold | startup, sim |
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
-| Integrator noise in 25 kHz, extracted, estimate from .noise | 0.2 fF | 0.045 fF | ss_hot | integrator_noise, run of signoff/integrator.toml |
+| Noise in 25 kHz, estimate from .noise | 0.2 fF | 0.034 fF | ss_hot | noise, sim, extracted |
+| Integrator noise in 25 kHz, estimate from .noise | 0.2 fF | 0.043 fF | ss_hot | integrator_noise, run of signoff/integrator.toml, extracted |
 | Integrator DRC and LVS | zero errors, match | zero errors, match | | run of signoff/integrator.toml |
 
-The ss_hot and ff_cold transfer runs used `reltol` of 3e-4, the others 1e-4, the project's
-setting (doc/design_notes.rst). The OTA's output clamp was widened after the channel runs above,
-for a latch found at the crossings. The loop bench and the drawn integrator's configuration ran
-with it: the integrator's differential margin is 75.0 degrees and its common-mode margin 63.2
-degrees at ff_cold, the lowest corner, and the VCM buffer's margin 87.7 degrees (loop, sim).
+Every run in the table used `reltol` of 1e-4, the project's setting (doc/design_notes.rst). The
+OTA's output clamp was widened after the schematic channel runs above, for a latch found at the
+crossings. The loop bench and the drawn integrator's configuration ran with it: the integrator's
+differential margin is 75.0 degrees and its common-mode margin 63.2 degrees at ff_cold, the
+lowest corner, and the VCM buffer's margin 87.7 degrees (loop, sim, schematic). The loop bench
+cuts each loop between the OTA and integrator_network, which the flat extracted integrator does
+not have, so its integrator and preamp margins stay on the schematic network (signoff/pending).
+At tt with the extracted integrator in the VCM buffer's loop it gave 78.2 and 65.2 degrees for
+the integrator, 69.3 and 88.8 degrees for the preamp and 88.0 degrees for the VCM buffer (loop,
+sim).
 
-The offset over the mismatch run, the channel's noise estimate and the 25 kHz SINAD were not
-simulated on this cut outside the whole run. On the first cut a whole run gave an offset of
-0.14 fF with a sigma of 0.34 fF over 30 samples, and the sine bench gave a SINAD of 77.0 dB at
-tt (sine, sim).
+The offset over the mismatch run and the 25 kHz SINAD were not simulated on this cut outside the
+whole run. On the first cut a whole run gave an offset of 0.14 fF with a sigma of 0.34 fF over
+30 samples, and the sine bench gave a SINAD of 77.0 dB at tt (sine, sim).
 
 ## Use
 
