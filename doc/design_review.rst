@@ -154,8 +154,10 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - A 20 ns step cap in every channel bench, no CMFB or CLK edges outside the phase changes
        and one refresh, the power bench on
        three frames, the step bench without its 4 us reset hold. ``reltol`` of 3e-4 saved 30%
-       more but stopped transients, so it was dropped.
-     - ``make cost``; the CI wall time and CPU in doc/design_notes.rst.
+       more, and ``chgtol`` of 1e-12 and 1e-13 saved 60% and 35% of the CPU, but each stopped
+       transients, so the defaults stay and the aim is open (signoff/pending).
+     - ``make cost``; the CI wall time and CPU in the design notes ('Where a frame's time
+       goes').
    * - CR-1
      - The switch driver lost its CLK port and gained REFRESH, but the switch_driver bench kept
        the old port order. Both lists hold 28 nodes, so ngspice gave no error, every logic input
