@@ -286,6 +286,13 @@ Where a frame's time goes
 We looked at the cost of a frame again, on the cost deck with more ``rusage`` stops and the
 time points written out (scratch runs at tt, schematic, machine shared with two other runs).
 
+- **Whole CI.** The first cut's whole ``.ci/run`` on a clean clone took 63 minutes on eight
+  cores. The second cut's took 76 minutes (commit c0e9e4a, clean clone, signoff's spec check
+  4,259 s) and 66 minutes in its landing run. In the c0e9e4a run the ngspice processes ran for
+  29,491 s together, eight at a time: 11,900 s for the 32 offset runs, 5,237 s for selftest at
+  four corners, 4,662 s for six transfer runs, 3,525 s for step, 2,357 s for the sine and about
+  1,800 s for the block benches (file times of each run folder). A 2-core machine would need
+  more than four hours.
 - **Time points of one frame.** Of 1,526 accepted points in the second frame, 471 fall in the
   30 ns after the change from SN2 to RS, 357 at the change to SN2, 167 at the change to SN1,
   171 and 185 at the two REFRESH edges, and about 175 spread over the rest of the frame. A bare
