@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := transfer selftest power
+MAIN_BENCHES := transfer power
 
 .PHONY: all build deps layout main check test signoff cost crossings clean
 
@@ -33,10 +33,10 @@ build: deps build/rtl/sequencer.vvp build/gds/integrator.gds
 
 # MAIN JOB
 # The whole channel with its sequencer at the typical corner, with the integrator extracted. The
-# 44-frame sine is left to make check, which runs it whole.
+# self-test, the mismatch samples and the 44-frame sine are left to make check.
 main: build
-	@echo "Main job: $(MAIN_BENCHES) benches of the whole channel at tt, about ten minutes"
-	signoff sim signoff/erips.toml $(MAIN_BENCHES) --corner tt
+	@echo "Main job: $(MAIN_BENCHES) benches of the whole channel at tt, no mismatch samples, about eight minutes"
+	signoff sim signoff/erips.toml $(MAIN_BENCHES) --corner tt --samples 0
 	cat build/signoff/erips.sim.$(subst $() $(),+,$(MAIN_BENCHES))/spec/table.md
 
 # SIMULATION COST
