@@ -221,13 +221,18 @@ Layout
 The integrator, with its OTA, CMFB, switches and capacitor arrays, is drawn in KLayout Python from
 the kit's cells (layout/integrator.py). Cint and Ctest share one common-centroid array of 190 fF
 units, C_H and Cref another of 250 fF units, each ringed by dummies on VSS, and the input pair is
-split ABBA BAAB. The block is 193.3 by 390.6 um (75,498 um2). A whole run of
-signoff/integrator.toml gave zero DRC errors, an LVS match and 2,107 fF of extracted wiring.
+split ABBA BAAB. The routing channels mirror the two sides, so the extracted wiring beside each
+half of Cint and of C_H agrees within 1 fF (design notes, 'Channel on the extracted
+integrator'). The block is 194.5 by 409.5 um (79,643 um2). A whole run of
+signoff/integrator.toml gave zero DRC errors, an LVS match and 2,670 fF of extracted wiring.
 
 .. image:: integrator_layout.png
 
-On the extracted netlist the integrator's gain at X is 4.8% below the schematic at ss_hot
-(integrator_noise bench), from about 140 fF on each X node and 44 fF of coupling across Cint.
+On the extracted netlist of the first routing the integrator's gain at X was 4.8% below the
+schematic at ss_hot (integrator_noise bench), from about 140 fF on each X node and 44 fF of
+coupling across one half of Cint. With the mirrored routing the coupling is 17 fF across each
+half, and the gain at X is 1.351 mV/fF at ss_hot (integrator_noise, run of
+signoff/integrator.toml, extracted).
 The channel's benches run the extracted integrator, and Cint (eight 190 fF units a side, 1.52 pF)
 is centred on it. The gain is 5.932 mV/fF at tt, 5.479 at ss_hot and 6.471 at ff_cold (transfer,
 extracted). The loop bench alone keeps the integrator's schematic network, because it cuts the

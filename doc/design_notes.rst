@@ -365,3 +365,78 @@ capacitance, no wire resistance). The other blocks stay schematic.
   control. The CPU times follow the load of the shared machine more than the netlist. A
   schematic rerun right after, with Cint at 1.52 pF, took 50.3 s a frame and 180 s for the
   wake-up at the same counts (cost, tt, schematic).
+- **Wiring across Cint not balanced.** The first routing put 43.6 fF of wiring from STP to outn
+  beside Cint and 19.8 fF from STN to outp, a 1.6% mismatch between the two integrating
+  capacitors, and 85.8 fF from XP to outn beside C_H against 20.7 fF from XN to outp (run of
+  signoff/integrator.toml, extracted, wiring capacitors summed by net pair). The cause was the
+  order of the Metal3 tracks in each routing channel. A channel holds the tracks of the row
+  below (the top plates, in an array) under those of the row above (the bottom plates). Both
+  groups were sorted by side, the lower one upwards and the upper one downwards, so the lower
+  group ended with STP in the integrating array and XP in the storage array, and the upper group
+  began with outn. STP and XP therefore ran beside outn, or one track away across TSTP, over the
+  whole width of every array channel, and STP ran beside outn in the input pair's channel too,
+  while STN and XN lay at the far end of the channel from outp. The trunks, stubs and plate
+  connections added about 1 fF more on the positive side, because its trunks lie further from
+  the rows and its tracks were longer.
+- The routing now mirrors the two sides in every channel (layout/integrator.py):
+
+  - In each group the nets of both sides lie together in one mirrored order (XN, STN, TSTN,
+    outp, outn, TSTP, STP, XP), at the end away from the other group, with a grounded track
+    between any two of them. Odd channels take the reverse order, so that the edges of the rows
+    load both sides alike.
+  - A net whose mirror has a pin in the group but which has none itself gets an open track of the
+    same length, tied to its trunk.
+  - Every track of a sided net, and every shield beside one, starts one pitch beyond the
+    outermost sided trunk, so both sides cross the same trunks over the same length.
+
+  With the reordered channels alone (scratch extraction) STP to outn fell to 15.6 fF against
+  16.2 fF, and XP to outn to 19.8 fF against 20.7 fF. The finished routing gives the figures
+  below (run of signoff/integrator.toml, extracted). The block grew from 193.3 by 390.6 um to
+  194.5 by 409.5 um and its wiring from 2,107 to 2,670 fF. The same run passed with zero DRC
+  errors, an LVS match, the planted Cint fault caught by LVS and 0.043 fF of integrator noise at
+  ss_hot.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Net pair, fF
+       - Positive side, before
+       - Negative side, before
+       - Positive side, after
+       - Negative side, after
+     * - STP-outn / STN-outp (beside Cint)
+       - 43.57
+       - 19.75
+       - 16.90
+       - 16.27
+     * - STP-XP / STN-XN
+       - 11.15
+       - 8.25
+       - 8.81
+       - 8.68
+     * - STP-outp / STN-outn
+       - 1.14
+       - 2.00
+       - 2.13
+       - 2.11
+     * - XP-outn / XN-outp (beside C_H)
+       - 85.81
+       - 20.71
+       - 20.62
+       - 21.40
+     * - STP-TSTP / STN-TSTN (beside Ctest)
+       - 9.19
+       - 0.60
+       - 3.18
+       - 2.65
+     * - STP-VSS / STN-VSS
+       - 171.04
+       - 138.92
+       - 226.77
+       - 228.58
+     * - outn-VSS / outp-VSS
+       - 249.19
+       - 188.41
+       - 418.39
+       - 416.03
+

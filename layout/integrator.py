@@ -431,10 +431,14 @@ def build_rows():
 
 # ROUTING
 
-# Tracks and trunks are ordered by side: the negative-side nets, then the rest, then the positive
-# side, so that a long parallel run couples a net to its own side. Tracks of the two sides, and
-# X beside a summing node, get a grounded track between them, because coupling there changes
-# the gain; their trunks get two empty pitches.
+# Trunks are ordered by side: the negative-side nets, then the rest, then the positive side, so
+# that the order reads the same from either end with the sides exchanged. Trunks of the two
+# sides, and X beside a summing node, get two empty pitches between them.
+#
+# In a channel, the nets of both sides in each group of tracks are kept together in that same
+# mirrored order, at the far end from the other group, with a grounded track between any two
+# of them. A net whose mirror has no pin in the group still gets a track for it, left open at
+# its end, so that both sides of every pair see the same neighbours over the same length.
 
 SIDES = {"XN": -4, "STN": -3, "TSTN": -2, "outp": -1, "outn": 1, "TSTP": 2, "STP": 3, "XP": 4}
 
@@ -448,9 +452,23 @@ def opposite(first, second):
 
 
 def needs_shield(first, second):
-    """X beside a summing node adds to Cint, so such neighbours get a grounded track between."""
+    """X beside a summing node adds to Cint, so such trunks get two empty pitches between."""
     classes = {abs(SIDES.get(first, 0)), abs(SIDES.get(second, 0))}
     return opposite(first, second) or classes == {3, 4}
+
+
+def mirror(net):
+    side = SIDES.get(net, 0)
+    return next(n for n, other in SIDES.items() if other == -side) if side else net
+
+
+def group_order(nets, side, flip):
+    """Tracks of one group from the bottom of the channel up: the nets of the two sides, completed
+    with their mirrors, at the far end from the other group, then the rest."""
+    nets = set(nets) | {mirror(n) for n in nets}
+    sided = sorted((n for n in nets if n in SIDES), key=net_order, reverse=(side == 1) != flip)
+    rest = sorted((n for n in nets if n not in SIDES), key=natural)
+    return sided + rest if side == 0 else rest + sided
 
 
 def route(rows):
@@ -463,19 +481,24 @@ def route(rows):
 
     tracks = {}  # (channel, side, net) -> track index within the channel
     shields = {}  # (channel, side, name) -> the two tracks it lies between
+    completions = {}  # (channel, side, net) -> the track of its mirror, whose span it takes
     channel_tracks = []
     for channel, (below, above) in enumerate(groups):
         names = []
         position = 0.0
         for side, members in enumerate((below, above)):
-            # The group from above runs in reverse, so the two groups meet on the same half.
-            for net in sorted({p.net for _, p in members}, key=net_order, reverse=side == 1):
-                if names and needs_shield(names[-1][1], net):
+            # Odd channels take the sides in the opposite order, so that the edges of the rows
+            # load both sides alike.
+            pinned = {p.net for _, p in members}
+            for net in group_order(pinned, side, flip=channel % 2 == 1):
+                if names and names[-1][1] in SIDES and net in SIDES:
                     shield = f"VSS~{len(shields)}"
                     shields[(channel, side, shield)] = ((channel, names[-1][0], names[-1][1]), (channel, side, net))
                     tracks[(channel, side, shield)] = position
                     names.append((side, shield))
                     position += 1
+                if net not in pinned:
+                    completions[(channel, side, net)] = (channel, side, mirror(net))
                 tracks[(channel, side, net)] = position
                 names.append((side, net))
                 position += 1
@@ -553,14 +576,29 @@ def route(rows):
                 square(METAL4, p.x, ty, 0.4)
                 square(VIA3, p.x, ty, VIA)
 
+    for key, image in completions.items():
+        if key[2] not in trunk_x:
+            sys.exit(f"{key[2]} has no trunk for its open track")
+        spans[key] = list(spans[image])
+
+    # Every sided track starts one pitch beyond the outermost sided trunk, so both sides cross the
+    # same trunks over the same length.
+    sided_left = min(trunk_x[n] for n in SIDES if n in trunk_x) - TRUNK_PITCH
+
+    def track_left(key):
+        net = key[2]
+        if net in SIDES:
+            return sided_left
+        return trunk_x.get(net, min(spans[key]))
+
     trunk_span = {}
     for key, xs in spans.items():
         channel, side, net = key
         ty = track_y[key]
         left, right = min(xs), max(xs)
         if net in trunk_x:
-            left = trunk_x[net]
-            square(VIA3, left, ty, VIA)
+            left = track_left(key)
+            square(VIA3, trunk_x[net], ty, VIA)
             low, high = trunk_span.get(net, (ty, ty))
             trunk_span[net] = (min(low, ty), max(high, ty))
         box(METAL3, left - 0.25, ty - TRACK_WIDTH / 2, right + 0.25, ty + TRACK_WIDTH / 2)
@@ -568,8 +606,8 @@ def route(rows):
     for key, (first, second) in shields.items():
         ty = track_y[key]
         right = max(max(spans[first]), max(spans[second]))
-        left = trunk_x["VSS"]
-        square(VIA3, left, ty, VIA)
+        left = min(trunk_x["VSS"], track_left(first), track_left(second))
+        square(VIA3, trunk_x["VSS"], ty, VIA)
         box(METAL3, left - 0.25, ty - TRACK_WIDTH / 2, right + 0.25, ty + TRACK_WIDTH / 2)
         low, high = trunk_span["VSS"]
         trunk_span["VSS"] = (min(low, ty), max(high, ty))
