@@ -145,19 +145,19 @@ notes below say otherwise.
      - Unit
      - Bench
    * - Gain
-     - 5.932
+     - 5.921
      - 5.479
      -
      - 6.471
      - mV/fF
-     - transfer, extracted
+     - transfer, extracted (ss_hot and ff_cold on the first routing)
    * - INL over +-100 fF, share of span
-     - 0.0007
+     - 0.0027
      - 0.0019
      -
      - 0.0008
      - %
-     - transfer, extracted
+     - transfer, extracted (ss_hot and ff_cold on the first routing)
    * - Step error, first sample after a full-scale step
      - 0.0081
      - 0.011
@@ -234,8 +234,9 @@ coupling across one half of Cint. With the mirrored routing the coupling is 17 f
 half, and the gain at X is 1.351 mV/fF at ss_hot (integrator_noise, run of
 signoff/integrator.toml, extracted).
 The channel's benches run the extracted integrator, and Cint (eight 190 fF units a side, 1.52 pF)
-is centred on it. The gain is 5.932 mV/fF at tt, 5.479 at ss_hot and 6.471 at ff_cold (transfer,
-extracted). The loop bench alone keeps the integrator's schematic network, because it cuts the
+is centred on it. With the mirrored routing the gain is 5.921 mV/fF at tt (transfer, sim,
+extracted). The first routing gave 5.932 mV/fF at tt, 5.479 at ss_hot and 6.471 at ff_cold
+(transfer, extracted), and the two outer corners have not been run on the new layout. The loop bench alone keeps the integrator's schematic network, because it cuts the
 loops between the OTA and that network.
 
 Stator mismatch

@@ -394,7 +394,11 @@ capacitance, no wire resistance). The other blocks stay schematic.
   below (run of signoff/integrator.toml, extracted). The block grew from 193.3 by 390.6 um to
   194.5 by 409.5 um and its wiring from 2,107 to 2,670 fF. The same run passed with zero DRC
   errors, an LVS match, the planted Cint fault caught by LVS and 0.043 fF of integrator noise at
-  ss_hot.
+  ss_hot. Transfer at tt on the new layout gave 5.921 mV/fF and an INL of 0.0027% of span
+  (transfer, sim, tt, extracted), against 5.932 mV/fF and 0.0007% on the first routing. Its
+  captured outputs showed every level repeat within 0.11 mV from one frame to the next, and
+  the output common mode settling towards 2.01 V. That bench saves no phases, VCM or summing
+  nodes, so those were not looked at in this run. Cint was not centred again.
 
   .. list-table::
      :header-rows: 1

@@ -37,8 +37,8 @@ parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Gain | 5.28 to 6.72 mV/fF | 5.932 / 5.479 / 6.471 mV/fF | tt / ss_hot / ff_cold | transfer, sim, extracted |
-| INL over +-100 fF | 0.5% of span | 0.0007 / 0.0019 / 0.0008% | tt / ss_hot / ff_cold | transfer, sim, extracted |
+| Gain | 5.28 to 6.72 mV/fF | 5.921 / 5.479 / 6.471 mV/fF | tt / ss_hot / ff_cold | transfer, sim, extracted (ss_hot and ff_cold on the first routing) |
+| INL over +-100 fF | 0.5% of span | 0.0027 / 0.0019 / 0.0008% | tt / ss_hot / ff_cold | transfer, sim, extracted (ss_hot and ff_cold on the first routing) |
 | Step error, first sample after a full-scale step | 0.1% of span | 0.0081 / 0.011 / 0.0041% | tt / ss_hot / ff_cold | step, sim (ss_hot: scratch rerun with the 1.6 us hold) |
 | VCM drift at the X clamp opening | 2 mV | 0.46 / 0.54 / 0.21 mV | tt / ss_hot / ff_cold | step, sim |
 | Test level +50 fF / -50 fF | 276 to 324 mV | +297.8 / -297.8 mV | tt | selftest, sim |
