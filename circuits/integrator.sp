@@ -36,8 +36,8 @@ XCR2_1 STN REF cap_cmim w=12.855u l=12.855u  $ matched to XCR1
 XCR2_2 STN REF cap_cmim w=12.855u l=12.855u
 XCR2_3 STN REF cap_cmim w=12.855u l=12.855u
 XCR2_4 STN REF cap_cmim w=12.855u l=12.855u
-XCT1_1 STP TSTP cap_cmim w=5.72u l=5.72u  $ 50 fF with the full step gives the charge of 50 fF of sensor change
-XCT2_1 STN TSTN cap_cmim w=5.72u l=5.72u
+XCT1_1 STP TSTP cap_cmim w=5.56u l=5.56u  $ 47.3 fF and 2.7 fF of extracted wiring to its summing node make the 50 fF whose charge equals 50 fF of sensor change
+XCT2_1 STN TSTN cap_cmim w=5.56u l=5.56u
 
 * SUMMING-NODE RESET
 * Only the summing nodes go to VCM. They are gates, so no DC current flows into the divider.
