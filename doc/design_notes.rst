@@ -444,3 +444,14 @@ capacitance, no wire resistance). The other blocks stay schematic.
        - 418.39
        - 416.03
 
+
+- **Test levels 8% high on the extracted integrator.** Selftest at tt on the first routing gave
+  +324.84 mV, just over the specification's 324 mV, and a tester gain of 6.497 mV/fF against a
+  sensor gain of 5.932 mV/fF (selftest, tt, extracted). The 50 fF test capacitors had 9.19 and
+  0.60 fF of wiring to their summing nodes beside them, and with Cint now smaller the test
+  charge counted for more. On the mirrored routing the wiring is 3.20 and 2.66 fF, and the test
+  capacitors are drawn at 47.3 fF (5.56 um), so drawn and wired they hold the charge of 50 fF.
+  Selftest at tt then gave +296.0 and -295.7 mV and a tester gain of 5.917 mV/fF against a
+  sensor gain of 5.921 mV/fF (selftest and transfer, tt, extracted). A whole run of
+  signoff/integrator.toml passed with the new size (79,643 um2, 2,670 fF of wiring, integrator
+  noise 0.043 fF at ss_hot).
