@@ -2,7 +2,9 @@
 
 Run from the project's root after `make check`: PYTHONPATH=. python3 doc/plots.py [RUN_FOLDER ...]
 The default folder is build/signoff/erips/spec, where `signoff run` leaves each bench's runs.
-A plot whose bench has no capture in a folder is left as it is.
+Each corner's capture is taken from the first folder that holds it, so the spec folders of
+several `signoff sim` runs can be given together. A plot whose bench has no capture is left as
+it is.
 """
 import sys
 from pathlib import Path
@@ -18,9 +20,12 @@ from erips import capture, measure
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
-def corner_frames(runs, bench, corner):
-    path = runs / bench / corner / "capture.txt"
-    return capture.frames(capture.read_table(path)) if path.exists() else None
+def corner_frames(folders, bench, corner):
+    for runs in folders:
+        path = runs / bench / corner / "capture.txt"
+        if path.exists():
+            return capture.frames(capture.read_table(path))
+    return None
 
 
 def transfer_plot(runs, out):
@@ -40,7 +45,7 @@ def transfer_plot(runs, out):
     bottom.set_xlabel("sensor change dC (fF)")
     bottom.set_ylabel("deviation from line (% of span)")
     bottom.grid(True)
-    figure.suptitle("Transfer, schematic, transfer bench")
+    figure.suptitle("Transfer, integrator extracted, transfer bench")
     figure.tight_layout()
     figure.savefig(out / "transfer.png", dpi=90)
 
@@ -54,7 +59,7 @@ def sine_plot(runs, out):
     axis.plot(np.arange(len(mV)), mV, "o-")
     axis.set_xlabel("frame (1 us)")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title(f"25 kHz full-scale sine at tt, schematic, SINAD {measure.sinad_db(mV, 1e6, 25e3):.1f} dB")
+    axis.set_title(f"25 kHz full-scale sine at tt, integrator extracted, SINAD {measure.sinad_db(mV, 1e6, 25e3):.1f} dB")
     axis.grid(True)
     figure.tight_layout()
     figure.savefig(out / "sine.png", dpi=90)
@@ -62,9 +67,9 @@ def sine_plot(runs, out):
 
 def main():
     out = Path("doc")
-    for runs in map(Path, sys.argv[1:] or ["build/signoff/erips/spec"]):
-        transfer_plot(runs, out)
-        sine_plot(runs, out)
+    folders = [Path(folder) for folder in sys.argv[1:] or ["build/signoff/erips/spec"]]
+    transfer_plot(folders, out)
+    sine_plot(folders, out)
 
 
 if __name__ == "__main__":
