@@ -128,11 +128,10 @@ missing, empty or unreadable fails the die and is named.
 Characteristics
 ---------------
 
-Schematic simulations of the whole channel unless the bench says extracted, each by
-``signoff sim`` of the bench alone. The extracted runs had Cint at 1.52 pF. The schematic runs
-were made before Cint was centred on the extracted integrator, with Cint at 1.60 pF. A blank
-cell was not simulated on this cut. The runs used the project's ``reltol`` of 1e-4 unless the
-notes below say otherwise.
+Simulations of the whole channel with the integrator as extracted from its layout (mirrored
+routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics, each by
+``signoff sim`` of the bench alone, with the project's ``reltol`` of 1e-4. A blank cell was not
+simulated outside the whole run, which judges every corner.
 
 .. list-table::
    :header-rows: 1
@@ -146,39 +145,53 @@ notes below say otherwise.
      - Bench
    * - Gain
      - 5.921
-     - 5.479
-     -
-     - 6.471
+     - 5.469
+     - 5.476
+     - 6.458
      - mV/fF
-     - transfer, extracted (ss_hot and ff_cold on the first routing)
+     - transfer
    * - INL over +-100 fF, share of span
      - 0.0027
-     - 0.0019
-     -
-     - 0.0008
+     - 0.0021
+     - 0.0022
+     - 0.0030
      - %
-     - transfer, extracted (ss_hot and ff_cold on the first routing)
+     - transfer
+   * - Offset over 30 mismatch samples, mean + 3 sigma
+     - -3.81 (21 of 30)
+     -
+     -
+     -
+     - fF
+     - offset
    * - Step error, first sample after a full-scale step
-     - 0.0081
-     - 0.011
-     - 0.0061
-     - 0.0041
+     - 0.0015
+     -
+     -
+     -
      - % of span
      - step
    * - Test level +50 fF
-     - 297.8
+     - 296.0
      -
      -
      -
      - mV
      - selftest
    * - Test level -50 fF
-     - -297.8
+     - -295.7
      -
      -
      -
      - mV
      - selftest
+   * - SINAD, 25 kHz full-scale sine
+     - 83.6
+     -
+     -
+     -
+     - dB
+     - sine
    * - Power, VDD and VDDL
      - 2.33
      -
@@ -186,34 +199,31 @@ notes below say otherwise.
      -
      - mW
      - power
-   * - Smallest switch-edge gap
-     - 5.20
-     - 7.38
-     - 6.08
-     - 3.77
-     - ns
-     - switch_driver
    * - Noise in 25 kHz, estimate from .noise
      -
      - 0.034
      -
      -
      - fF rms
-     - noise, extracted
+     - noise
    * - Integrator noise in 25 kHz, estimate from .noise
      -
      - 0.043
      -
      -
      - fF rms
-     - integrator_noise (signoff/integrator.toml), extracted
+     - integrator_noise (signoff/integrator.toml)
+   * - Smallest switch-edge gap
+     - 5.20
+     - 7.38
+     - 6.08
+     - 3.77
+     - ns
+     - switch_driver, schematic
 
-The tt, ss_cold and ff_cold step figures are from runs that released RST_N 0.6 us after the
-supplies (ss_cold with ``reltol`` of 3e-4), the ss_hot figure from a scratch rerun of the step
-deck with the 1.6 us hold that the bench now has. The switch_driver gaps are from reruns of signoff's decks with the project's settings.
-The offset over the mismatch run, the phase margins and the SINAD were simulated only in the
-whole run. On the first cut, a whole run gave an offset of 0.14 fF with a sigma of 0.34 fF over
-30 samples at tt, and the sine bench gave a SINAD of 77.0 dB at tt.
+The phase margins are in the README's table. The switch_driver gaps are from reruns of signoff's
+decks with the project's settings, on the switch driver's schematic, which has not changed
+since.
 
 Layout
 ------
@@ -232,23 +242,26 @@ On the extracted netlist of the first routing the integrator's gain at X was 4.8
 schematic at ss_hot (integrator_noise bench), from about 140 fF on each X node and 44 fF of
 coupling across one half of Cint. With the mirrored routing the coupling is 17 fF across each
 half, and the gain at X is 1.351 mV/fF at ss_hot (integrator_noise, run of
-signoff/integrator.toml, extracted).
-The channel's benches run the extracted integrator, and Cint (eight 190 fF units a side, 1.52 pF)
-is centred on it. With the mirrored routing the gain is 5.921 mV/fF at tt (transfer, sim,
-extracted). The first routing gave 5.932 mV/fF at tt, 5.479 at ss_hot and 6.471 at ff_cold
-(transfer, extracted), and the two outer corners have not been run on the new layout. The loop bench alone keeps the integrator's schematic network, because it cuts the
-loops between the OTA and that network.
+signoff/integrator.toml, extracted). Cint (eight 190 fF units a side, 1.52 pF) is centred on
+the extracted block, and Ctest is drawn at 47.3 fF, so that with its 3 fF of wiring to the
+summing node it holds the charge of 50 fF of sensor change. The loop bench alone keeps the
+integrator's schematic network, because it cuts the loops between the OTA and that network.
 
 Stator mismatch
 ---------------
 
 The reference pair follows the cmim corner and the sensor does not, so a sensor with unequal
-stator parasitics can turn the common-mode charge residue into offset. On the first cut, with
-VCM from the divider alone, the offset at tt was 0.64 fF with 5.0 and 5.5 pF and 1.16 fF with
-5.0 and 6.0 pF. With the VCM buffer it is below 0.001 fF in both cases (offset bench, sim, tt,
-no mismatch). The cmim corners, where the reference pair's residue is largest, have not been
-simulated with unequal stators, so the stator mismatch that the 8 fF offset limit allows is not
-stated here.
+stator parasitics can turn the common-mode charge residue into offset. At tt on the schematic,
+with the VCM buffer, the offset stayed below 0.001 fF with stators of 5.0 and 5.5 pF and of 5.0
+and 6.0 pF (offset bench, sim, tt, no mismatch). The extracted channel gave -1.74 fF and
+-1.56 fF for the same cases at tt (offset, sim, tt, extracted, no mismatch), most of it an offset
+that comes with the drawn integrator. At ss_hot, where the wcs reference pair is
+largest, the extracted channel gave 0.92 fF and 3.58 fF for the same two cases (offset, sim,
+ss_hot, extracted, no mismatch). At ff_cold, where the bcs reference pair is smallest, it gave
+-4.60 fF and -7.10 fF, which also hold the channel's own offset at that corner (offset, sim,
+ff_cold, extracted, no mismatch). A stator difference of 1 pF can therefore take the offset
+close to the 8 fF limit at ff_cold, and the sensor's stator parasitics should match within
+0.5 pF.
 
 
 Curves

@@ -455,3 +455,24 @@ capacitance, no wire resistance). The other blocks stay schematic.
   sensor gain of 5.921 mV/fF (selftest and transfer, tt, extracted). A whole run of
   signoff/integrator.toml passed with the new size (79,643 um2, 2,670 fF of wiring, integrator
   noise 0.043 fF at ss_hot).
+
+- **Systematic offset on the extracted integrator (open).** Over the first 21 mismatch
+  samples of the offset bench at tt the offset was -1.93 fF on average with a sigma of
+  0.63 fF (offset, sim, tt, extracted, stopped for time), where the first cut's
+  schematic gave 0.14 fF and 0.34 fF. Every sample was negative. Without mismatch the
+  extracted channel gave -1.74 fF and -1.56 fF with the two stator cases at tt (offset, sim,
+  tt, extracted), where the schematic had given 0.00002 fF and -0.0003 fF, so the drawn
+  integrator brings about -1.7 fF. The largest imbalance left in its extraction is the wiring
+  from the summing nodes to the OTA's tail node, 15.8 fF from STP against 23.3 fF from STN,
+  which the mirrored channels do not touch. It is the likely cause, but no run has shown it. The tail follows the inputs' common mode, so the
+  difference turns common-mode movement of the summing nodes into differential charge.
+  STP-VSS against STN-VSS (226.8 and 228.6 fF) and STP-XN against STN-XP (2.8 and 1.8 fF) are
+  smaller. The binding row (8 fF) is met with room, but the stretch row (4 fF) is not safe, so
+  the tail routing must be balanced in the next layout pass (signoff/pending).
+- **Stator mismatch at the cmim corners.** With unequal stator parasitics the offset bench
+  gave 0.92 fF with 5.0 and 5.5 pF and 3.58 fF with 5.0 and 6.0 pF at ss_hot, no mismatch
+  (offset, sim, ss_hot, extracted), and -4.60 fF and -7.10 fF at ff_cold (offset, sim,
+  ff_cold, extracted), against below 0.001 fF at tt on the schematic. The cmim corner moves the
+  reference pair away from the sensor's 1 pF, and the residue of the common-mode charge grows
+  with the stator difference. The ff_cold figures also hold the channel's own offset there,
+  which was not run alone.

@@ -27,44 +27,42 @@ schematic network.
 
 ## Results
 
-Channel figures are from simulations on transistors, kit capacitors and resistors, with
-estimated wire loads outside the integrator. Where "Run" says *extracted*, the integrator was
-the netlist extracted from its layout with Cint at 1.52 pF. The other channel rows are schematic
-runs made before Cint was centred on the extracted block, with Cint at 1.60 pF and no wire loads
-in the integrator. "Run" also names the bench and how it was run: *run* is a whole `signoff run`
-on a clean clone, *sim* is `signoff sim` of that bench alone. Rows that are not met yet, and
+Channel figures are from simulations on transistors, kit capacitors and resistors, with the
+integrator as extracted from its layout (mirrored routing, Cint 1.52 pF, Ctest 47.3 fF) and
+estimated wire loads in the other blocks, which are schematic. "Run" names the bench and how it
+was run: *sim* is `signoff sim` of that bench alone on this design, *run* a whole `signoff run`.
+Every corner of every row is judged again by each whole run. Rows that are not met yet, and
 parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Gain | 5.28 to 6.72 mV/fF | 5.921 / 5.479 / 6.471 mV/fF | tt / ss_hot / ff_cold | transfer, sim, extracted (ss_hot and ff_cold on the first routing) |
-| INL over +-100 fF | 0.5% of span | 0.0027 / 0.0019 / 0.0008% | tt / ss_hot / ff_cold | transfer, sim, extracted (ss_hot and ff_cold on the first routing) |
-| Step error, first sample after a full-scale step | 0.1% of span | 0.0081 / 0.011 / 0.0041% | tt / ss_hot / ff_cold | step, sim (ss_hot: scratch rerun with the 1.6 us hold) |
-| VCM drift at the X clamp opening | 2 mV | 0.46 / 0.54 / 0.21 mV | tt / ss_hot / ff_cold | step, sim |
-| Test level +50 fF / -50 fF | 276 to 324 mV | +297.8 / -297.8 mV | tt | selftest, sim |
-| Power | 3 mW | 2.33 mW | tt | power, sim |
-| Integrator phase margin, differential / common mode | 55 / 45 deg | 75.0 / 63.2 deg (lowest) | ff_cold | loop, sim, integrator network schematic in every run |
-| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 88.2 deg (lowest) | ff_cold | loop, sim, integrator network schematic in every run |
+| Gain | 5.28 to 6.72 mV/fF | 5.921 / 5.469 / 6.458 / 5.476 mV/fF | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
+| INL over +-100 fF | 0.5% of span | 0.0027 / 0.0021 / 0.0030 / 0.0022% | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
+| Offset over mismatch samples, mean / sigma / mean - 3 sigma | 8 fF | -1.93 / 0.63 / -3.81 fF | tt | offset, sim, extracted, first 21 of 30 samples |
+| Step error, first sample after a full-scale step | 0.1% of span | 0.0015% | tt | step, sim, extracted |
+| VCM drift at the X clamp opening | 2 mV | 0.023 mV | tt | step, sim, extracted |
+| Test level +50 fF / -50 fF | 276 to 324 mV | +296.0 / -295.7 mV | tt | selftest, sim, extracted |
+| SINAD, 25 kHz full-scale sine | 40 dB | 83.6 dB | tt | sine, sim, extracted |
+| Power | 3 mW | 2.33 mW | tt | power, sim, extracted |
+| Integrator phase margin, differential / common mode | 55 / 45 deg | 75.1 / 63.4 deg | ff_cold | loop, sim, integrator network schematic |
+| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 88.2 deg | ff_cold | loop, sim, integrator network schematic |
+| VCM buffer phase margin | 45 deg | 87.7 deg | ff_cold | loop, sim, extracted |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | tt, ss_cold | startup, sim |
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
 | Noise in 25 kHz, estimate from .noise | 0.2 fF | 0.034 fF | ss_hot | noise, sim, extracted |
 | Integrator noise in 25 kHz, estimate from .noise | 0.2 fF | 0.043 fF | ss_hot | integrator_noise, run of signoff/integrator.toml, extracted |
-| Integrator DRC and LVS | zero errors, match | zero errors, match | | run of signoff/integrator.toml |
+| Integrator DRC and LVS | zero errors, match | zero errors, match, 79,643 um2 | | run of signoff/integrator.toml |
 
-Every run in the table used `reltol` of 1e-4, the project's setting (doc/design_notes.rst). The
-OTA's output clamp was widened after the schematic channel runs above, for a latch found at the
-crossings. The loop bench and the drawn integrator's configuration ran with it: the integrator's
-differential margin is 75.0 degrees and its common-mode margin 63.2 degrees at ff_cold, the
-lowest corner, and the VCM buffer's margin 87.7 degrees (loop, sim, schematic). The loop bench
-cuts each loop between the OTA and integrator_network, which the flat extracted integrator does
-not have, so its integrator and preamp margins stay on the schematic network (signoff/pending).
-At tt with the extracted integrator in the VCM buffer's loop it gave 78.2 and 65.2 degrees for
-the integrator, 69.3 and 88.8 degrees for the preamp and 88.0 degrees for the VCM buffer (loop,
-sim).
-
-The offset over the mismatch run and the 25 kHz SINAD were not simulated on this cut outside the
-whole run. On the first cut a whole run gave an offset of 0.14 fF with a sigma of 0.34 fF over
-30 samples, and the sine bench gave a SINAD of 77.0 dB at tt (sine, sim).
+ff_cold is the corner with the lowest phase margins. The loop bench cuts each loop between the
+OTA and integrator_network, which the flat extracted integrator does not have, so the
+integrator's and the preamp's margins are judged on the integrator's schematic network, and
+only the VCM buffer's loop sees the extracted integrator (signoff/pending). The start-up and
+switch-edge figures are from blocks that have not changed since those runs. The offset sim was
+stopped for time after 21 of its 30 samples, and every whole run judges all 30. Its mean comes
+with the drawn integrator: without mismatch the extracted channel gives about -1.7 fF at tt,
+the schematic below 0.001 fF. The routing from the summing nodes to the OTA's tail node is the
+largest imbalance left in the layout and is to be mirrored (signoff/pending). Every run used `reltol` of 1e-4, the project's
+setting.
 
 ## Use
 
