@@ -476,3 +476,10 @@ capacitance, no wire resistance). The other blocks stay schematic.
   reference pair away from the sensor's 1 pF, and the residue of the common-mode charge grows
   with the stator difference. The ff_cold figures also hold the channel's own offset there,
   which was not run alone.
+
+- **Offset sample stopped at vsense with the default tolerances (open).** In the whole run of
+  commit 856d0bd on a clean clone, mismatch sample 24 of the offset bench at tt stopped with
+  'timestep too small, trouble with node vsense' at 5.132 us, 7 ns into the change to SN1. The
+  project's settings were unchanged, so the VSENSE node can stop a transient at the default
+  ``chgtol`` too, and the offset row could not be judged on all 30 samples. It stands in
+  signoff/pending until the cause is found.
