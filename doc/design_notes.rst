@@ -292,7 +292,8 @@ time points written out (scratch runs at tt, schematic, machine shared with two 
   29,491 s together, eight at a time: 11,900 s for the 32 offset runs, 5,237 s for selftest at
   four corners, 4,662 s for six transfer runs, 3,525 s for step, 2,357 s for the sine and about
   1,800 s for the block benches (file times of each run folder). A 2-core machine would need
-  more than four hours.
+  more than four hours. The whole run of commit 856d0bd, with the integrator extracted, took
+  86 minutes on eight cores (spec check 4,982 s) and failed on one offset sample (below).
 - **Time points of one frame.** Of 1,526 accepted points in the second frame, 471 fall in the
   30 ns after the change from SN2 to RS, 357 at the change to SN2, 167 at the change to SN1,
   171 and 185 at the two REFRESH edges, and about 175 spread over the rest of the frame. A bare

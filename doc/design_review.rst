@@ -80,8 +80,8 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - One warm-up and one measured frame a level, one job a mismatch sample, planted circuit
        faults on short benches.
      - The step bench compares the first frame after a full-scale step with the fourth frame
-       at that level, at every corner, against the function row's 0.1% (worst 0.011% at ss_hot
-       in the whole run of the second cut). Each run's log is kept in build/signoff/erips/. The
+       at that level, at every corner, against the function row's 0.1% (worst 0.0126% at ss_hot
+       in the whole run of commit 856d0bd, extracted). Each run's log is kept in build/signoff/erips/. The
        whole CI takes far longer than the 30 minutes aimed at (design notes, 'Where a frame's
        time goes'), and that aim is listed in signoff/pending.
    * - DR-9
