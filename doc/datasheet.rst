@@ -129,7 +129,7 @@ Characteristics
 ---------------
 
 Simulations of the whole channel with the integrator as extracted from its layout (mirrored
-routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics, each by
+and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics, each by
 ``signoff sim`` of the bench alone, with the project's ``reltol`` of 1e-4. A blank cell was not
 simulated outside the whole run, which judges every corner.
 
@@ -144,49 +144,49 @@ simulated outside the whole run, which judges every corner.
      - Unit
      - Bench
    * - Gain
-     - 5.921
-     - 5.469
-     - 5.476
-     - 6.458
+     - 5.911
+     - 5.461
+     - 5.468
+     - 6.447
      - mV/fF
      - transfer
    * - INL over +-100 fF, share of span
-     - 0.0027
-     - 0.0021
-     - 0.0022
-     - 0.0030
+     - 0.0007
+     - 0.0019
+     - 0.0019
+     - 0.0007
      - %
      - transfer
-   * - Offset over 30 mismatch samples, mean + 3 sigma
-     - -3.81 (21 of 30)
+   * - Offset over 30 mismatch samples, mean - 3 sigma / mean + 3 sigma
+     - -1.97 / +1.92
      -
      -
      -
      - fF
      - offset
    * - Step error, first sample after a full-scale step
-     - 0.0015
+     - 0.0016
      -
      -
      -
      - % of span
      - step
    * - Test level +50 fF
-     - 296.0
+     - 295.3
      -
      -
      -
      - mV
      - selftest
    * - Test level -50 fF
-     - -295.7
+     - -295.5
      -
      -
      -
      - mV
      - selftest
    * - SINAD, 25 kHz full-scale sine
-     - 83.6
+     - 85.4
      -
      -
      -
@@ -233,15 +233,16 @@ the kit's cells (layout/integrator.py). Cint and Ctest share one common-centroid
 units, C_H and Cref another of 250 fF units, each ringed by dummies on VSS, and the input pair is
 split ABBA BAAB. The routing channels mirror the two sides, so the extracted wiring beside each
 half of Cint and of C_H agrees within 1 fF (design notes, 'Channel on the extracted
-integrator'). The block is 194.5 by 409.5 um (79,643 um2). A whole run of
-signoff/integrator.toml gave zero DRC errors, an LVS match and 2,670 fF of extracted wiring.
+integrator'). A grounded track lies between the paired nets and any other net of a channel.
+The block is 194.5 by 417.2 um (81,140 um2). A whole run of signoff/integrator.toml gave zero
+DRC errors, an LVS match and 2,795 fF of extracted wiring.
 
 .. image:: integrator_layout.png
 
 On the extracted netlist of the first routing the integrator's gain at X was 4.8% below the
 schematic at ss_hot (integrator_noise bench), from about 140 fF on each X node and 44 fF of
-coupling across one half of Cint. With the mirrored routing the coupling is 17 fF across each
-half, and the gain at X is 1.351 mV/fF at ss_hot (integrator_noise, run of
+coupling across one half of Cint. With the mirrored and shielded routing the coupling is
+17 fF across each half, and the gain at X is 1.349 mV/fF at ss_hot (integrator_noise, run of
 signoff/integrator.toml, extracted). Cint (eight 190 fF units a side, 1.52 pF) is centred on
 the extracted block, and Ctest is drawn at 47.3 fF, so that with its 3 fF of wiring to the
 summing node it holds the charge of 50 fF of sensor change. The loop bench alone keeps the
@@ -253,15 +254,14 @@ Stator mismatch
 The reference pair follows the cmim corner and the sensor does not, so a sensor with unequal
 stator parasitics can turn the common-mode charge residue into offset. At tt on the schematic,
 with the VCM buffer, the offset stayed below 0.001 fF with stators of 5.0 and 5.5 pF and of 5.0
-and 6.0 pF (offset bench, sim, tt, no mismatch). The extracted channel gave -1.74 fF and
--1.56 fF for the same cases at tt (offset, sim, tt, extracted, no mismatch), most of it an offset
-that comes with the drawn integrator. At ss_hot, where the wcs reference pair is
-largest, the extracted channel gave 0.92 fF and 3.58 fF for the same two cases (offset, sim,
+and 6.0 pF (offset bench, sim, tt, no mismatch). The extracted channel of the shielded
+routing gave 0.19 fF and 0.36 fF for the same cases at tt (offset, sim, tt, extracted, no mismatch). At
+ss_hot, where the wcs reference pair is largest, it gave 2.85 fF and 5.51 fF (offset, sim,
 ss_hot, extracted, no mismatch). At ff_cold, where the bcs reference pair is smallest, it gave
--4.60 fF and -7.10 fF, which also hold the channel's own offset at that corner (offset, sim,
-ff_cold, extracted, no mismatch). A stator difference of 1 pF can therefore take the offset
-close to the 8 fF limit at ff_cold, and the sensor's stator parasitics should match within
-0.5 pF.
+-2.69 fF and -5.19 fF (offset, sim, ff_cold, extracted, no mismatch). The offset therefore
+moves by about 2.7 fF for each 0.5 pF of stator difference at those corners, and with the
+mismatch of the channel a difference of 1 pF could take it close to the 8 fF limit. The
+sensor's stator parasitics should match within 0.5 pF.
 
 
 Curves

@@ -457,19 +457,30 @@ capacitance, no wire resistance). The other blocks stay schematic.
   signoff/integrator.toml passed with the new size (79,643 um2, 2,670 fF of wiring, integrator
   noise 0.043 fF at ss_hot).
 
-- **Systematic offset on the extracted integrator (open).** Over the first 21 mismatch
-  samples of the offset bench at tt the offset was -1.93 fF on average with a sigma of
-  0.63 fF (offset, sim, tt, extracted, stopped for time), where the first cut's
-  schematic gave 0.14 fF and 0.34 fF. Every sample was negative. Without mismatch the
-  extracted channel gave -1.74 fF and -1.56 fF with the two stator cases at tt (offset, sim,
-  tt, extracted), where the schematic had given 0.00002 fF and -0.0003 fF, so the drawn
-  integrator brings about -1.7 fF. The largest imbalance left in its extraction is the wiring
-  from the summing nodes to the OTA's tail node, 15.8 fF from STP against 23.3 fF from STN,
-  which the mirrored channels do not touch. It is the likely cause, but no run has shown it. The tail follows the inputs' common mode, so the
-  difference turns common-mode movement of the summing nodes into differential charge.
-  STP-VSS against STN-VSS (226.8 and 228.6 fF) and STP-XN against STN-XP (2.8 and 1.8 fF) are
-  smaller. The binding row (8 fF) is met with room, but the stretch row (4 fF) is not safe, so
-  the tail routing must be balanced in the next layout pass (signoff/pending).
+- **Systematic offset from REF beside one X node.** Over the first 21 mismatch samples of the
+  offset bench at tt the offset was -1.93 fF on average with a sigma of 0.63 fF (offset, sim,
+  tt, extracted, stopped for time), where the first cut's schematic gave 0.14 fF and 0.34 fF.
+  Every sample was negative. Without mismatch the extracted channel gave -1.74 fF and -1.56 fF
+  with the two stator cases at tt (offset, sim, tt, extracted), where the schematic had given
+  0.00002 fF and -0.0003 fF, so the drawn integrator brought about -1.7 fF. We first suspected
+  the wiring from the summing nodes to the OTA's tail node (15.8 fF from STP against 23.3 fF
+  from STN). A list of every coupling of each paired net against its mirror, read from the
+  extracted netlist, showed a larger one: REF had 23.61 fF to XP against 14.15 fF to XN. REF
+  falls by VSENSE at the start of SN2 while the X nodes float on C_H, so 9.5 fF times 1.5 V on
+  about 5.1 pF puts about 2.8 mV between the X nodes, which is about 1.8 fF at the input by
+  the channel's gain to X. The routing had put REF on the track next to the outermost paired
+  net of its channel: beside XP in two channels and beside XN in one. A scratch run with 9.46
+  fF added from REF to XN in the extracted netlist gave +0.049 fF against -1.735 fF (offset,
+  tt, stators 5.0 and 5.5 pF, no mismatch), so this coupling was the cause and the tail was
+  not. Each channel now has a grounded track between the paired nets and any other net
+  (layout/integrator.py). The extraction then gives 1.00 fF from REF to XP and 1.38 fF to XN,
+  and 15.77 fF and 16.45 fF from STP and STN to the tail. The block grew to 194.5 by 417.2 um
+  (81,140 um2) with 2,795 fF of wiring, and a whole run of signoff/integrator.toml passed
+  (zero DRC errors, LVS match, integrator noise 0.043 fF at ss_hot). On this routing the
+  offset bench at tt gave a mean of -0.03 fF and a sigma of 0.65 fF over all 30 mismatch
+  samples, -1.97 and +1.92 fF at three sigma (offset, sim, tt, extracted), and 0.19 fF and
+  0.36 fF with the two stator cases. The stator cases gave 2.85 fF and 5.51 fF at ss_hot and
+  -2.69 fF and -5.19 fF at ff_cold (offset, sim, ss_hot and ff_cold, extracted, no mismatch).
 - **Stator mismatch at the cmim corners.** With unequal stator parasitics the offset bench
   gave 0.92 fF with 5.0 and 5.5 pF and 3.58 fF with 5.0 and 6.0 pF at ss_hot, no mismatch
   (offset, sim, ss_hot, extracted), and -4.60 fF and -7.10 fF at ff_cold (offset, sim,
@@ -478,9 +489,26 @@ capacitance, no wire resistance). The other blocks stay schematic.
   with the stator difference. The ff_cold figures also hold the channel's own offset there,
   which was not run alone.
 
-- **Offset sample stopped at vsense with the default tolerances (open).** In the whole run of
-  commit 856d0bd on a clean clone, mismatch sample 24 of the offset bench at tt stopped with
-  'timestep too small, trouble with node vsense' at 5.132 us, 7 ns into the change to SN1. The
-  project's settings were unchanged, so the VSENSE node can stop a transient at the default
-  ``chgtol`` too, and the offset row could not be judged on all 30 samples. It stands in
-  signoff/pending until the cause is found.
+- **Offset sample stopped at vsense with the default tolerances.** In the whole run of commit
+  856d0bd on a clean clone, mismatch sample 24 of the offset bench at tt stopped with
+  'timestep too small, trouble with node vsense' at 5.132 us, 7 ns into the change to SN1, so
+  the offset row was not judged on all 30 samples. The sample's deck, run again alone, stopped
+  at the same point (scratch run, 162 s of CPU to the stop). Its saved nodes show a quiet
+  circuit up to the last accepted point: the step had grown to 0.7 ns, and ROT was settling
+  onto VSENSE, so the drain-source voltage of the large ROT switch was crossing zero there.
+  The next step then failed Newton at every size down to 2.5e-20 s, with 1,212 iterations
+  spent at that point. The same sample ran to its end in each of four scratch runs: with
+  ``reltol`` of 0.99e-4 instead of 1e-4, with the decoupling capacitor returned to the
+  source's node instead of ground (the same circuit, since the source is DC), with an ideal
+  VSENSE, and with the run paused at 5.1322 us and resumed. So the VSENSE network is not the
+  cause: the run meets one failed step that it never recovers from, and a small change
+  anywhere moves it off that path. ngspice names the first node in its order that fails the
+  test, and vsense is near the front of that order. A likely mechanism, read in ngspice's
+  source and not shown by a run: after a failed step ngspice cuts the step by eight and begins
+  Newton again from the failed iterate, and the kit's OSDI devices linearise around that
+  iterate rather than the last accepted solution. Nothing in the bench or the tolerances was
+  changed for this stop, and the fixture keeps the 10 ohm and 100 nF of the plan. The routing
+  change above changed every trajectory, and the offset bench at tt then ran all 30 samples to
+  their end, sample 24 at 0.26 fF (offset, sim, tt, extracted). The hazard stays: a whole run
+  can meet such a stop on another sample or bench, and its report then names the run and the
+  node.

@@ -103,9 +103,17 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
      - No bench puts the extracted integrator into the channel, so extracted coupling onto the
        summing nodes or across Cint would pass on the schematic.
      - risk to gain and offset
-     - A configuration of kind analog for the drawn integrator, running transfer, offset,
-       self-test, noise and loop on its extracted netlist.
-     - Not built yet: listed in signoff/pending with the layout.
+     - The drawn integrator has a configuration of kind analog (signoff/integrator.toml:
+       DRC, LVS, its noise row and the layout fault), and signoff/erips.toml gives the
+       integrator its layout, so every channel bench simulates the extracted netlist. The
+       extraction found the REF routing beside XP in two channels and beside XN in one, 9.5 fF
+       of difference and about -1.7 fF of offset; every channel now has a grounded track
+       between the paired nets and any other net (design notes, 'Channel on the extracted
+       integrator').
+     - Every channel bench at its corners, rows ``offset`` and ``stator_offset`` included. The
+       loop bench's integrator and preamp margins still use the schematic network, because the
+       flat extraction has no place to cut the loop (signoff/pending,
+       ``integrator_extracted_rows``).
    * - R2-3
      - Nothing tells the user or the tester which CLK tick follows the release of RST_N, so a
        sample meant for tick 2 can land in SN2.

@@ -437,8 +437,11 @@ def build_rows():
 #
 # In a channel, the nets of both sides in each group of tracks are kept together in that same
 # mirrored order, at the far end from the other group, with a grounded track between any two
-# of them. A net whose mirror has no pin in the group still gets a track for it, left open at
-# its end, so that both sides of every pair see the same neighbours over the same length.
+# of them and between the outermost of them and any other net: a moving net beside only one
+# side's end puts a difference on the pair (REF beside XP in two channels and beside XN in one
+# gave 9.5 fF of difference and -1.7 fF of offset). A net whose mirror has no pin in the group
+# still gets a track for it, left open at its end, so that both sides of every pair see the
+# same neighbours over the same length.
 
 SIDES = {"XN": -4, "STN": -3, "TSTN": -2, "outp": -1, "outn": 1, "TSTP": 2, "STP": 3, "XP": 4}
 
@@ -455,6 +458,10 @@ def needs_shield(first, second):
     """X beside a summing node adds to Cint, so such trunks get two empty pitches between."""
     classes = {abs(SIDES.get(first, 0)), abs(SIDES.get(second, 0))}
     return opposite(first, second) or classes == {3, 4}
+
+
+def grounded(net):
+    return net == "VSS" or net.startswith("VSS~")
 
 
 def mirror(net):
@@ -491,7 +498,8 @@ def route(rows):
             # load both sides alike.
             pinned = {p.net for _, p in members}
             for net in group_order(pinned, side, flip=channel % 2 == 1):
-                if names and names[-1][1] in SIDES and net in SIDES:
+                if names and (names[-1][1] in SIDES or net in SIDES) and not (
+                        grounded(names[-1][1]) or grounded(net)):
                     shield = f"VSS~{len(shields)}"
                     shields[(channel, side, shield)] = ((channel, names[-1][0], names[-1][1]), (channel, side, net))
                     tracks[(channel, side, shield)] = position

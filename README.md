@@ -28,7 +28,7 @@ schematic network.
 ## Results
 
 Channel figures are from simulations on transistors, kit capacitors and resistors, with the
-integrator as extracted from its layout (mirrored routing, Cint 1.52 pF, Ctest 47.3 fF) and
+integrator as extracted from its layout (mirrored and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and
 estimated wire loads in the other blocks, which are schematic. "Run" names the bench and how it
 was run: *sim* is `signoff sim` of that bench alone on this design, *run* a whole `signoff run`.
 Every corner of every row is judged again by each whole run. Rows that are not met yet, and
@@ -36,13 +36,13 @@ parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Gain | 5.28 to 6.72 mV/fF | 5.921 / 5.469 / 6.458 / 5.476 mV/fF | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
-| INL over +-100 fF | 0.5% of span | 0.0027 / 0.0021 / 0.0030 / 0.0022% | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
-| Offset over mismatch samples, mean / sigma / mean - 3 sigma | 8 fF | -1.93 / 0.63 / -3.81 fF | tt | offset, sim, extracted, first 21 of 30 samples |
-| Step error, first sample after a full-scale step | 0.1% of span | 0.0015% | tt | step, sim, extracted |
-| VCM drift at the X clamp opening | 2 mV | 0.023 mV | tt | step, sim, extracted |
-| Test level +50 fF / -50 fF | 276 to 324 mV | +296.0 / -295.7 mV | tt | selftest, sim, extracted |
-| SINAD, 25 kHz full-scale sine | 40 dB | 83.6 dB | tt | sine, sim, extracted |
+| Gain | 5.28 to 6.72 mV/fF | 5.911 / 5.461 / 6.447 / 5.468 mV/fF | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
+| INL over +-100 fF | 0.5% of span | 0.0007 / 0.0019 / 0.0007 / 0.0019% | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
+| Offset over mismatch samples, mean / sigma / mean - 3 sigma | 8 fF | -0.03 / 0.65 / -1.97 fF | tt | offset, sim, extracted, 30 samples |
+| Step error, first sample after a full-scale step | 0.1% of span | 0.0016% | tt | step, sim, extracted |
+| VCM drift at the X clamp opening | 2 mV | 0.026 mV | tt | step, sim, extracted |
+| Test level +50 fF / -50 fF | 276 to 324 mV | +295.3 / -295.5 mV | tt | selftest, sim, extracted |
+| SINAD, 25 kHz full-scale sine | 40 dB | 85.4 dB | tt | sine, sim, extracted |
 | Power | 3 mW | 2.33 mW | tt | power, sim, extracted |
 | Integrator phase margin, differential / common mode | 55 / 45 deg | 75.1 / 63.4 deg | ff_cold | loop, sim, integrator network schematic |
 | Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 88.2 deg | ff_cold | loop, sim, integrator network schematic |
@@ -51,18 +51,17 @@ parts not built yet, are listed in `signoff/pending`.
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
 | Noise in 25 kHz, estimate from .noise | 0.2 fF | 0.034 fF | ss_hot | noise, sim, extracted |
 | Integrator noise in 25 kHz, estimate from .noise | 0.2 fF | 0.043 fF | ss_hot | integrator_noise, run of signoff/integrator.toml, extracted |
-| Integrator DRC and LVS | zero errors, match | zero errors, match, 79,643 um2 | | run of signoff/integrator.toml |
+| Integrator DRC and LVS | zero errors, match | zero errors, match, 81,140 um2 | | run of signoff/integrator.toml |
 
 ff_cold is the corner with the lowest phase margins. The loop bench cuts each loop between the
 OTA and integrator_network, which the flat extracted integrator does not have, so the
 integrator's and the preamp's margins are judged on the integrator's schematic network, and
 only the VCM buffer's loop sees the extracted integrator (signoff/pending). The start-up and
-switch-edge figures are from blocks that have not changed since those runs. The offset sim was
-stopped for time after 21 of its 30 samples, and every whole run judges all 30. Its mean comes
-with the drawn integrator: without mismatch the extracted channel gives about -1.7 fF at tt,
-the schematic below 0.001 fF. The routing from the summing nodes to the OTA's tail node is the
-largest imbalance left in the layout and is to be mirrored (signoff/pending). Every run used `reltol` of 1e-4, the project's
-setting.
+switch-edge figures are from blocks that have not changed since those runs. On the first
+mirrored routing the offset's mean was about -1.9 fF, because REF ran beside XP in two routing
+channels and beside XN in one; each channel now has a grounded track between the paired nets and
+any other net, and the offset's mean is near zero (design notes, 'Channel on the extracted
+integrator'). Every run used `reltol` of 1e-4, the project's setting.
 
 ## Use
 
