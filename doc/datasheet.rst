@@ -129,8 +129,8 @@ Characteristics
 ---------------
 
 Simulations of the whole channel with the integrator as extracted from its layout (mirrored
-and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics, each by
-``signoff sim`` of the bench alone, with the project's ``reltol`` of 1e-4. A blank cell was not
+and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics,
+each by ``signoff sim`` of the bench alone, with the project's ``reltol`` of 1e-4. A blank cell was not
 simulated outside the whole run, which judges every corner.
 
 .. list-table::
@@ -255,8 +255,8 @@ The reference pair follows the cmim corner and the sensor does not, so a sensor 
 stator parasitics can turn the common-mode charge residue into offset. At tt on the schematic,
 with the VCM buffer, the offset stayed below 0.001 fF with stators of 5.0 and 5.5 pF and of 5.0
 and 6.0 pF (offset bench, sim, tt, no mismatch). The extracted channel of the shielded
-routing gave 0.19 fF and 0.36 fF for the same cases at tt (offset, sim, tt, extracted, no mismatch). At
-ss_hot, where the wcs reference pair is largest, it gave 2.85 fF and 5.51 fF (offset, sim,
+routing gave 0.19 fF and 0.36 fF for the same cases at tt (offset, sim, tt, extracted, no
+mismatch). At ss_hot, where the wcs reference pair is largest, it gave 2.85 fF and 5.51 fF (offset, sim,
 ss_hot, extracted, no mismatch). At ff_cold, where the bcs reference pair is smallest, it gave
 -2.69 fF and -5.19 fF (offset, sim, ff_cold, extracted, no mismatch). The offset therefore
 moves by about 2.7 fF for each 0.5 pF of stator difference at those corners, and with the

@@ -481,13 +481,14 @@ capacitance, no wire resistance). The other blocks stay schematic.
   samples, -1.97 and +1.92 fF at three sigma (offset, sim, tt, extracted), and 0.19 fF and
   0.36 fF with the two stator cases. The stator cases gave 2.85 fF and 5.51 fF at ss_hot and
   -2.69 fF and -5.19 fF at ff_cold (offset, sim, ss_hot and ff_cold, extracted, no mismatch).
-- **Stator mismatch at the cmim corners.** With unequal stator parasitics the offset bench
-  gave 0.92 fF with 5.0 and 5.5 pF and 3.58 fF with 5.0 and 6.0 pF at ss_hot, no mismatch
-  (offset, sim, ss_hot, extracted), and -4.60 fF and -7.10 fF at ff_cold (offset, sim,
-  ff_cold, extracted), against below 0.001 fF at tt on the schematic. The cmim corner moves the
-  reference pair away from the sensor's 1 pF, and the residue of the common-mode charge grows
-  with the stator difference. The ff_cold figures also hold the channel's own offset there,
-  which was not run alone.
+- **Stator mismatch at the cmim corners.** On the first mirrored routing, before the shield
+  tracks of the entry above, with unequal stator parasitics the offset bench gave 0.92 fF with
+  5.0 and 5.5 pF and 3.58 fF with 5.0 and 6.0 pF at ss_hot, no mismatch (offset, sim, ss_hot,
+  extracted), and -4.60 fF and -7.10 fF at ff_cold (offset, sim, ff_cold, extracted), against
+  below 0.001 fF at tt on the schematic. The cmim corner moves the reference pair away from
+  the sensor's 1 pF, and the residue of the common-mode charge grows with the stator
+  difference. The ff_cold figures also hold the channel's own offset there, which was not run
+  alone.
 
 - **Offset sample stopped at vsense with the default tolerances.** In the whole run of commit
   856d0bd on a clean clone, mismatch sample 24 of the offset bench at tt stopped with

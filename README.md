@@ -28,8 +28,8 @@ schematic network.
 ## Results
 
 Channel figures are from simulations on transistors, kit capacitors and resistors, with the
-integrator as extracted from its layout (mirrored and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and
-estimated wire loads in the other blocks, which are schematic. "Run" names the bench and how it
+integrator as extracted from its layout (mirrored and shielded routing, Cint 1.52 pF, Ctest
+47.3 fF) and estimated wire loads in the other blocks, which are schematic. "Run" names the bench and how it
 was run: *sim* is `signoff sim` of that bench alone on this design, *run* a whole `signoff run`.
 Every corner of every row is judged again by each whole run. Rows that are not met yet, and
 parts not built yet, are listed in `signoff/pending`.
