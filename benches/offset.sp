@@ -1,13 +1,13 @@
-ERIPS offset: -50, 0 and +50 fF through the whole channel, one mismatch sample a run
+ERIPS offset: -50 and +50 fF through the whole channel, one mismatch sample a run
 .include fixture.sp
 
 * STAIRCASE
-* Two frames a level, one warm-up and one measured.
-VDCAP dcap 0 pwl(0 -0.5 3.645u -0.5 3.646u 0 5.645u 0 5.646u 0.5)
+* Frame 0 is discarded, then one frame a level.
+VDCAP dcap 0 pwl(0 -0.5 3.645u -0.5 3.646u 0.5)
 
 .control
 save v(clk) v(rst_n) v(outp) v(outn) v(dcap)
-tran 5n 8.4u 0 20n
+tran 5n 5.4u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(rst_n) v(outp) v(outn) v(dcap)

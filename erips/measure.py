@@ -29,11 +29,12 @@ def pairs(dc_fF, out_mV):
 
 # TRANSFER
 
-def line_fit(dc_fF, out_mV):
-    """Least-squares straight line: gain in mV/fF and intercept in mV."""
+def line_fit(dc_fF, out_mV, levels=3):
+    """Least-squares straight line through at least `levels` distinct inputs: gain in mV/fF and
+    intercept in mV."""
     dc, out = pairs(dc_fF, out_mV)
-    if len(np.unique(dc)) < 3:
-        raise MeasurementError(f"{len(np.unique(dc))} distinct inputs, the fit needs 3")
+    if len(np.unique(dc)) < levels:
+        raise MeasurementError(f"{len(np.unique(dc))} distinct inputs, the fit needs {levels}")
     gain, intercept = np.polyfit(dc, out, 1)
     return gain, intercept
 
@@ -51,8 +52,12 @@ def gain_and_inl(dc_fF, out_mV):
 
 
 def offset_fF(dc_fF, out_mV):
-    """Input-referred offset: the input at which the fitted line crosses zero output."""
-    gain, intercept = line_fit(dc_fF, out_mV)
+    """Input-referred offset: the input at which the fitted line crosses zero output.
+
+    Two levels are enough, because the offset is read at the line's zero and not from its
+    curvature.
+    """
+    gain, intercept = line_fit(dc_fF, out_mV, levels=2)
     if gain == 0:
         raise MeasurementError("zero gain, the offset is undefined")
     return -intercept / gain

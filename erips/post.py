@@ -12,7 +12,8 @@ from erips.capture import CaptureError
 FRAME_RATE_HZ = 1e6
 FRAME_RATE_TOLERANCE = 1e-3
 FULL_SCALE_FF = 100.0
-LEVEL_RESOLUTION_FF = 0.5  # inputs closer than this are one staircase level
+LEVEL_RESOLUTION_FF = 0.5  # input tolerance at the ends of the staircase
+DISCARDED_FRAMES = 1  # after the release of RST_N
 SINE_HZ = 25e3
 SINE_FRAMES = 40
 NOISE_BAND_HZ = 25e3
@@ -47,19 +48,15 @@ def check_frame_rate(frames):
 
 
 def staircase(frames):
-    """Input and output of the last frame at each distinct input level.
+    """Input and output of every frame after the discarded first one.
 
-    Every level needs its warm-up frame, so the measured frame must follow a frame at the
-    same level. A level of one frame is an input caught mid-step, not a staircase level.
+    The first frame after the release of RST_N is dropped, because at ss_hot the common-mode
+    loops still settle in it. Every later frame is one level, since the first frame after a
+    full-scale step lies within a few thousandths of a percent of the settled value.
     """
-    dc = frames.dc_fF
-    order = np.argsort(dc, kind="stable")
-    levels = np.split(order, np.flatnonzero(np.diff(dc[order]) > LEVEL_RESOLUTION_FF) + 1)
-    measured = np.sort([level.max() for level in levels])
-    for frame in measured:
-        if frame == 0 or abs(dc[frame - 1] - dc[frame]) > LEVEL_RESOLUTION_FF:
-            raise CaptureError(f"the level {dc[frame]:.2f} fF at frame {frame} has no warm-up frame")
-    return dc[measured], frames.out_mV[measured]
+    if len(frames) <= DISCARDED_FRAMES:
+        raise CaptureError(f"{len(frames)} frames, none after the {DISCARDED_FRAMES} discarded")
+    return frames.dc_fF[DISCARDED_FRAMES:], frames.out_mV[DISCARDED_FRAMES:]
 
 
 def full_scale_staircase(frames):
@@ -107,8 +104,9 @@ def step(run_dir):
 def sine(run_dir):
     _, frames = capture_frames(run_dir)
     check_frame_rate(frames)
-    if len(frames) < SINE_FRAMES:
-        raise CaptureError(f"{len(frames)} frames, the sine needs {SINE_FRAMES}")
+    if len(frames) < DISCARDED_FRAMES + SINE_FRAMES:
+        raise CaptureError(
+            f"{len(frames)} frames, the sine needs {SINE_FRAMES} after {DISCARDED_FRAMES} discarded")
     out = frames.out_mV[-SINE_FRAMES:]
     return {"sinad": measure.sinad_db(out, FRAME_RATE_HZ, SINE_HZ), "frames": len(out)}
 
@@ -117,7 +115,7 @@ def sine(run_dir):
 def offset(run_dir):
     _, frames = capture_frames(run_dir)
     dc, out = staircase(frames)
-    gain, _ = measure.line_fit(dc, out)
+    gain, _ = measure.line_fit(dc, out, levels=2)
     return {"offset": measure.offset_fF(dc, out), "gain": gain}
 
 

@@ -62,6 +62,17 @@ def test_offset_is_input_at_zero_output(gain, offset_fF):
     assert measure.offset_fF(dc, gain * (dc - offset_fF)) == pytest.approx(offset_fF, rel=1e-9)
 
 
+@pytest.mark.parametrize("dc", [[-50.0, 50.0], [50.0, -50.0]])
+def test_offset_from_two_levels(dc):
+    dc = np.array(dc)
+    assert measure.offset_fF(dc, 5.5 * (dc - 2.5)) == pytest.approx(2.5, rel=1e-9)
+
+
+def test_offset_from_one_level_fails():
+    with pytest.raises(MeasurementError, match="1 distinct inputs, the fit needs 2"):
+        measure.offset_fF([50.0, 50.0], [10.0, 12.0])
+
+
 def test_offset_of_zero_gain_fails():
     with pytest.raises(MeasurementError, match="zero gain"):
         measure.offset_fF([-50.0, 0.0, 50.0], [10.0, 10.0, 10.0])

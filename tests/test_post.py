@@ -127,9 +127,11 @@ def test_missing_column_gives_no_figure(tmp_path):
 
 def test_capture_cut_mid_line_gives_no_figure(tmp_path):
     run_dir = copy_case(tmp_path, "transfer")
-    text = (run_dir / "capture.txt").read_text()
-    (run_dir / "capture.txt").write_text(text[: len(text) * 3 // 4 + 30])
-    refused(run_post("transfer", run_dir), "fields under 7 names")
+    lines = (run_dir / "capture.txt").read_text().splitlines()
+    cut = len(lines) * 3 // 4
+    lines[cut] = " ".join(lines[cut].split()[:3])
+    (run_dir / "capture.txt").write_text("\n".join(lines[: cut + 1]))
+    refused(run_post("transfer", run_dir), "3 fields under 7 names")
 
 
 @pytest.mark.parametrize("bench, message", [
@@ -145,11 +147,46 @@ def test_short_capture_gives_no_figure(tmp_path, bench, message):
     refused(run_post(bench, run_dir), message)
 
 
-def test_level_without_warmup_gives_no_figure(tmp_path):
+def test_first_frame_is_discarded(tmp_path):
+    # The case's frame 0 is 400 mV off; moved to the last level, the same error must show.
     dc, out = cases.transfer_frames()
-    dc[4] = 25.0  # the second -50 fF frame
+    out[-1] += cases.FIRST_FRAME_ERROR_MV
+    out[0] -= cases.FIRST_FRAME_ERROR_MV
     cases.write_table(tmp_path / "capture.txt", cases.synth_capture(dc, out))
-    refused(run_post("transfer", tmp_path), "no warm-up frame")
+    values = figures(run_post("transfer", tmp_path))
+    swept = np.array(cases.TRANSFER_LEVELS_FF)
+    tilt = cases.FIRST_FRAME_ERROR_MV * swept[-1] / np.sum(swept**2)
+    assert values["gain"] == pytest.approx(cases.TRANSFER_GAIN + tilt, rel=1e-5)
+    assert values["points"] == 5
+
+
+def test_offset_from_two_levels_in_either_order(tmp_path):
+    dc, out = cases.offset_frames()
+    dc = [dc[0], dc[2], dc[1]]
+    out = [out[0], out[2], out[1]]
+    cases.write_table(tmp_path / "capture.txt", cases.synth_capture(dc, out))
+    values = figures(run_post("offset", tmp_path))
+    assert values["offset"] == pytest.approx(cases.OFFSET_FF, rel=1e-5)
+    assert values["gain"] == pytest.approx(cases.OFFSET_GAIN, rel=1e-5)
+
+
+def test_offset_from_one_level_gives_no_figure(tmp_path):
+    dc, out = cases.offset_frames()
+    dc[-1] = dc[1]
+    cases.write_table(tmp_path / "capture.txt", cases.synth_capture(dc, out))
+    refused(run_post("offset", tmp_path), "1 distinct inputs, the fit needs 2")
+
+
+def test_capture_of_the_discarded_frame_alone_gives_no_figure(tmp_path):
+    dc, out = cases.transfer_frames()
+    cases.write_table(tmp_path / "capture.txt", cases.synth_capture(dc[:1], out[:1]))
+    refused(run_post("transfer", tmp_path), "1 frames, none after the 1 discarded")
+
+
+def test_sine_without_its_discarded_frame_gives_no_figure(tmp_path):
+    dc, out = cases.sine_frames()
+    cases.write_table(tmp_path / "capture.txt", cases.synth_capture(dc[-40:], out[-40:]))
+    refused(run_post("sine", tmp_path), "40 frames, the sine needs 40 after 1 discarded")
 
 
 def test_wrong_frame_rate_gives_no_sinad(tmp_path, monkeypatch):

@@ -32,7 +32,7 @@ TRANSFER_LEVELS_FF = [-100.0, -50.0, 0.0, 50.0, 100.0]
 TRANSFER_GAIN = 5.93  # mV/fF
 TRANSFER_OFFSET_MV = 12.0
 TRANSFER_BOW_MV = 0.9  # times (dc / 50 fF)^2
-WARMUP_ERROR_MV = 40.0
+FIRST_FRAME_ERROR_MV = 400.0  # frame 0 after the release, which the posts discard
 
 # STEP
 STEP_INPUT_FF = [0.0, -100.0, 100.0, -100.0, 100.0, -100.0, 100.0, 100.0, 100.0, 100.0]
@@ -48,7 +48,7 @@ SINE_OFFSET_MV = -8.0
 SINE_THIRD_MV = 0.6  # third harmonic, so SINAD is 20 log10(600 / 0.6) = 60 dB
 
 # OFFSET
-OFFSET_INPUT_FF = [-50.0, -50.0, 0.0, 0.0, 50.0, 50.0]
+OFFSET_INPUT_FF = [-50.0, -50.0, 50.0]
 OFFSET_GAIN = 5.8
 OFFSET_FF = 2.5
 
@@ -188,16 +188,14 @@ def write_table(path, columns):
 # CASES
 
 def transfer_frames():
-    dc = [0.0] + [level for level in TRANSFER_LEVELS_FF for _ in range(2)]
+    dc = TRANSFER_LEVELS_FF[:1] + TRANSFER_LEVELS_FF
     out = [TRANSFER_GAIN * x + TRANSFER_OFFSET_MV + TRANSFER_BOW_MV * (x / 50) ** 2 for x in dc]
-    warmup = [0] + [1 + 2 * i for i in range(len(TRANSFER_LEVELS_FF))]
-    for frame in warmup:
-        out[frame] += WARMUP_ERROR_MV
+    out[0] += FIRST_FRAME_ERROR_MV
     return dc, out
 
 
 def step_frames():
-    dc = STEP_INPUT_FF
+    dc = list(STEP_INPUT_FF)
     previous = [0.0] + dc[:-1]
     out = [STEP_GAIN * (x - STEP_CARRY * (x - before)) for x, before in zip(dc, previous)]
     return dc, out
@@ -213,10 +211,9 @@ def sine_frames():
 
 
 def offset_frames():
-    dc = OFFSET_INPUT_FF
+    dc = list(OFFSET_INPUT_FF)
     out = [OFFSET_GAIN * (x - OFFSET_FF) for x in dc]
-    for frame in (0, 2, 4):
-        out[frame] += WARMUP_ERROR_MV
+    out[0] += FIRST_FRAME_ERROR_MV
     return dc, out
 
 
