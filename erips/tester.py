@@ -12,6 +12,20 @@ GAIN_TOLERANCE = 0.08
 OFFSET_LIMIT_FF = 8.0
 SWAPPED = "levels swapped or polarity reversed"
 
+# SPREAD OF A SETTLED HALF
+# The last four samples of a half must agree within what a die inside the specification can
+# give: its noise limit of 0.2 fF rms in 25 kHz is 0.89 fF rms a sample over the 500 kHz of a
+# 1 MHz frame rate, 6.0 mV at the highest gain of 6.72 mV/fF. Four samples spread over 6.4
+# sigma once in about 28,000 halves. The settling limit of 0.1% of the span adds 1.34 mV.
+NOISE_LIMIT_FF = 0.2
+NOISE_BAND_HZ = 25e3
+FRAME_RATE_HZ = 1e6
+HIGHEST_GAIN_MV_PER_FF = 6.72
+SPREAD_SIGMAS = 6.4
+SETTLING_LIMIT = 1e-3  # of the full-scale span, 200 fF
+SAMPLE_NOISE_MV = NOISE_LIMIT_FF * math.sqrt(FRAME_RATE_HZ / 2 / NOISE_BAND_HZ) * HIGHEST_GAIN_MV_PER_FF
+SPREAD_LIMIT_MV = SPREAD_SIGMAS * SAMPLE_NOISE_MV + SETTLING_LIMIT * 200 * HIGHEST_GAIN_MV_PER_FF
+
 
 class TesterError(ValueError):
     pass
@@ -23,6 +37,7 @@ class Verdict:
     offset_fF: float
     level_pos_mV: float
     level_neg_mV: float
+    spread_mV: float  # the larger of the two halves'
     passed: bool
     reason: str
 
@@ -40,17 +55,28 @@ class Verdict:
         return 1 - abs(self.offset_fF) / OFFSET_LIMIT_FF
 
     @property
+    def spread_margin(self):
+        return 1 - self.spread_mV / SPREAD_LIMIT_MV
+
+    @property
+    def stuck(self):
+        return abs(self.difference_mV) <= SPREAD_LIMIT_MV
+
+    @property
     def margin(self):
-        """The smaller margin; a gain error and an offset compare as parts of their own windows."""
-        margin = min(self.gain_margin, self.offset_margin)
-        if self.difference_mV <= 0 or math.isnan(margin):
+        """The smallest margin; gain, offset and spread compare as parts of their own windows."""
+        margin = min(self.gain_margin, self.offset_margin, self.spread_margin)
+        if self.stuck or self.difference_mV <= 0 or math.isnan(margin):
             return -math.inf
         return margin
 
     def margin_text(self):
-        if self.gain_margin <= self.offset_margin:
+        smallest = min(self.gain_margin, self.offset_margin, self.spread_margin)
+        if self.gain_margin == smallest:
             return f"level difference {self.difference_mV:.1f} mV, {self.gain_margin:.0%} of the gain window left"
-        return f"offset {self.offset_fF:+.2f} fF, {self.offset_margin:.0%} of the offset window left"
+        if self.offset_margin == smallest:
+            return f"offset {self.offset_fF:+.2f} fF, {self.offset_margin:.0%} of the offset window left"
+        return f"spread {self.spread_mV:.1f} mV within a half, {self.spread_margin:.0%} of its window left"
 
 
 @dataclass(frozen=True)
@@ -79,41 +105,57 @@ class DieVerdict:
 
 
 def half_level_mV(samples_mV, name):
+    """Settled level of one half and the spread (highest less lowest) of its last four samples."""
     values = np.asarray(samples_mV, dtype=float)
     if values.ndim != 1 or len(values) < SETTLED_SAMPLES:
         raise TesterError(f"the {name} half holds {values.size} samples, {SETTLED_SAMPLES} are needed")
     if not np.all(np.isfinite(values)):
         raise TesterError(f"the {name} half holds a value that is not finite")
-    return settled_level_mV(values)
+    settled = values[-SETTLED_SAMPLES:]
+    return settled_level_mV(values), float(settled.max() - settled.min())
 
 
 def judge(pos_mV, neg_mV):
     """Gain from the difference of the two settled levels, offset from their mean.
 
-    Each level is the mean of the last four samples of its half. The difference must be
-    600 mV within 8%, and the mean, referred to the input through the measured gain, must
+    Each level is the mean of the last four samples of its half, which must agree within
+    SPREAD_LIMIT_MV, or the output is unsettled or oscillating. Levels that differ by no more
+    than that spread mean an output that does not follow the test charge. The difference must
+    be 600 mV within 8%, and the mean, referred to the input through the measured gain, must
     lie within +-8 fF. Neither level is judged alone, because a die inside the offset limit
     can put one level outside its own 8% window.
     """
-    level_pos = half_level_mV(pos_mV, "+50 fF")
-    level_neg = half_level_mV(neg_mV, "-50 fF")
+    level_pos, spread_pos = half_level_mV(pos_mV, "+50 fF")
+    level_neg, spread_neg = half_level_mV(neg_mV, "-50 fF")
+    spread = max(spread_pos, spread_neg)
 
     difference_mV = level_pos - level_neg
     gain = difference_mV / PATTERN_STEP_FF
     mean_mV = (level_pos + level_neg) / 2
     offset = mean_mV / gain if gain != 0 else float("nan")
-    if difference_mV <= 0:
-        return Verdict(gain, offset, level_pos, level_neg, False, SWAPPED)
+
+    def verdict(passed, reason):
+        return Verdict(gain, offset, level_pos, level_neg, spread, passed, reason)
 
     faults = []
+    for name, half_spread in (("+50 fF", spread_pos), ("-50 fF", spread_neg)):
+        if half_spread > SPREAD_LIMIT_MV:
+            faults.append(f"the {name} half's last {SETTLED_SAMPLES} samples spread over {half_spread:.1f} mV, "
+                          f"more than {SPREAD_LIMIT_MV:.1f} mV (output not settled)")
+    if abs(difference_mV) <= SPREAD_LIMIT_MV:
+        return verdict(False, "; ".join(faults + [
+            f"output stuck: the halves differ by {difference_mV:.1f} mV, within the {SPREAD_LIMIT_MV:.1f} mV "
+            "that noise and settling allow"]))
+    if difference_mV < 0:
+        return verdict(False, "; ".join(faults + [SWAPPED]))
+
     low_mV = NOMINAL_DIFFERENCE_MV * (1 - GAIN_TOLERANCE)
     high_mV = NOMINAL_DIFFERENCE_MV * (1 + GAIN_TOLERANCE)
     if not low_mV <= difference_mV <= high_mV:
         faults.append(f"level difference {difference_mV:.1f} mV outside {low_mV:.0f} to {high_mV:.0f} mV")
     if abs(offset) > OFFSET_LIMIT_FF:
         faults.append(f"offset {offset:+.2f} fF outside +-{OFFSET_LIMIT_FF:.0f} fF")
-    reason = "; ".join(faults) or "gain and offset within limits"
-    return Verdict(gain, offset, level_pos, level_neg, not faults, reason)
+    return verdict(not faults, "; ".join(faults) or "gain and offset within limits")
 
 
 def judge_all(captures, names=None):
@@ -183,6 +225,7 @@ def capture_lines(verdict, prefix=""):
         f"{prefix}level_neg = {verdict.level_neg_mV:.2f} mV",
         f"{prefix}gain = {verdict.gain_mV_per_fF:.4f} mV/fF",
         f"{prefix}offset = {verdict.offset_fF:+.3f} fF",
+        f"{prefix}spread = {verdict.spread_mV:.2f} mV",
         f"{prefix}{'PASS' if verdict.passed else 'FAIL'}: {verdict.reason}",
     ]
 

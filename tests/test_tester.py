@@ -46,10 +46,53 @@ def test_swapped_step_polarity_fails():
     assert verdict.gain_mV_per_fF == pytest.approx(-6.0)
 
 
-def test_equal_levels_fail_as_swapped():
-    verdict = tester.judge([10.0] * 8, [10.0] * 8)
+@pytest.mark.parametrize("level_neg", [10.0, 10.0 - 39.0, 10.0 + 39.0])
+def test_levels_that_do_not_differ_fail_as_stuck(level_neg):
+    verdict = tester.judge([10.0] * 8, [level_neg] * 8)
     assert not verdict.passed
-    assert verdict.reason == "levels swapped or polarity reversed"
+    assert verdict.stuck and verdict.margin == -np.inf
+    assert verdict.reason.startswith("output stuck: the halves differ by ")
+    assert "swapped" not in verdict.reason
+
+
+def test_levels_just_outside_the_spread_are_judged():
+    assert not tester.judge([10.0] * 8, [10.0 - 40.0] * 8).stuck
+    assert tester.judge([10.0] * 8, [10.0 + 40.0] * 8).reason == "levels swapped or polarity reversed"
+
+
+def test_spread_limit_follows_the_noise_and_settling_limits():
+    # 0.2 fF rms in 25 kHz is 0.2 * sqrt(20) fF a sample; 6.4 sigma at 6.72 mV/fF and 0.1% of 1344 mV
+    assert tester.SPREAD_LIMIT_MV == pytest.approx(6.4 * 0.2 * np.sqrt(20) * 6.72 + 1.344, rel=1e-12)
+
+
+@pytest.mark.parametrize("oscillating", ["pos", "neg"])
+def test_alternating_half_fails_although_its_mean_is_right(oscillating):
+    swing = np.array([-100.0, 100.0, -100.0, 100.0, -100.0, 100.0, -100.0, 100.0])
+    pos, neg = half(300.0, 1), half(-300.0, -1)
+    if oscillating == "pos":
+        pos = 300.0 + swing
+    else:
+        neg = -300.0 + swing
+    verdict = tester.judge(pos, neg)
+    assert (verdict.level_pos_mV, verdict.level_neg_mV) == pytest.approx((300.0, -300.0))
+    assert not verdict.passed
+    assert verdict.spread_mV == pytest.approx(200.0)
+    name = "+50 fF" if oscillating == "pos" else "-50 fF"
+    assert verdict.reason == (f"the {name} half's last 4 samples spread over 200.0 mV, "
+                              f"more than {tester.SPREAD_LIMIT_MV:.1f} mV (output not settled)")
+
+
+@pytest.mark.parametrize("spread, passed", [(39.8, True), (39.9, False)])
+def test_spread_edge(spread, passed):
+    pos = [300.0] * 4 + [300.0, 300.0 + spread, 300.0, 300.0]
+    verdict = tester.judge(pos, half(-300.0, -1))
+    assert verdict.passed is passed
+    assert verdict.spread_mV == pytest.approx(spread)
+
+
+def test_only_the_last_four_samples_count_for_the_spread():
+    pos = [0.0, 500.0, 0.0, 500.0, 300.0, 300.0, 300.0, 300.0]
+    assert tester.judge(pos, half(-300.0, -1)).spread_mV == 0.0
 
 
 def test_offset_of_5_fF_with_correct_gain_passes():
@@ -156,6 +199,31 @@ def test_margins(die, gain_margin, offset_margin, margin):
 
 def test_swapped_die_has_no_margin():
     assert tester.judge(*die_halves(*SWAPPED)).margin == -np.inf
+
+
+def test_spread_is_a_margin():
+    pos = [300.0] * 4 + [290.0, 310.0, 300.0, 300.0]  # half of the window, about 19.9 mV
+    verdict = tester.judge(pos, half(-300.0, -1))
+    assert verdict.spread_margin == pytest.approx(1 - 20.0 / tester.SPREAD_LIMIT_MV)
+    assert verdict.margin == pytest.approx(verdict.spread_margin)
+    assert verdict.margin_text() == f"spread 20.0 mV within a half, {verdict.spread_margin:.0%} of its window left"
+
+
+@pytest.mark.parametrize("order", [("good", "noisy"), ("noisy", "good")])
+def test_passing_die_names_a_spread_as_its_least_margin_in_either_order(order):
+    noisy = ([300.0] * 4 + [285.0, 315.0, 300.0, 300.0], half(-300.0, -1))
+    captures = {"good": die_halves(*GOOD), "noisy": noisy}
+    die = tester.judge_all([captures[name] for name in order], list(order))
+    assert die.passed and die.names[die.worst] == "noisy"
+    assert die.reason.startswith("least margin in noisy: spread 30.0 mV within a half")
+
+
+@pytest.mark.parametrize("order", [("low_gain", "stuck"), ("stuck", "low_gain")])
+def test_stuck_capture_is_the_worst_in_either_order(order):
+    captures = {"low_gain": die_halves(*LOW_GAIN), "stuck": ([120.0] * 8, [120.0] * 8)}
+    die = tester.judge_all([captures[name] for name in order], list(order))
+    assert die.names[die.worst] == "stuck"
+    assert "output stuck" in die.reason and die.reason.endswith("(2 of 2 failing)")
 
 
 @pytest.mark.parametrize("order", [("good", "low_gain"), ("low_gain", "good")])
@@ -285,10 +353,11 @@ def test_cli_several_captures_prints_each():
     result = run_cli(*paths)
     assert result.returncode == 1
     lines = result.stdout.splitlines()
-    assert len(lines) == 16
+    assert len(lines) == 19
     for expected in [
         f"{paths[0]}: level_pos = 312.00 mV",
         f"{paths[0]}: offset = +2.000 fF",
+        f"{paths[0]}: spread = 0.00 mV",
         f"{paths[0]}: PASS: gain and offset within limits",
         f"{paths[1]}: level_neg = -318.24 mV",
         f"{paths[1]}: gain = 6.2400 mV/fF",
@@ -321,6 +390,16 @@ def test_cli_swapped_capture_is_the_worst_in_either_order(order):
     assert result.returncode == 1
     assert result.stdout.splitlines()[-1] == (
         f"FAIL: worst capture {case_path('swapped')}: levels swapped or polarity reversed (2 of 2 failing)")
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("stuck", "output stuck: the halves differ by 0.0 mV"),
+    ("oscillating", "the +50 fF half's last 4 samples spread over 200.0 mV"),
+])
+def test_cli_stuck_and_oscillating_captures_fail(name, reason):
+    result = run_cli(case_path(name))
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1].startswith(f"FAIL: {reason}")
 
 
 @pytest.mark.parametrize("bad, message", [

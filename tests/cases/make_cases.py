@@ -71,6 +71,7 @@ TESTER_DIES = {  # gain in mV/fF and offset in fF
     "swapped": (-6.0, 0.0),
 }
 TESTER_GARBLED_LINE = 11  # joined to the next line, as when a line break is lost
+TESTER_STUCK_MV = 1187.5
 
 # NOISE
 NOISE_FREQ_HZ = np.logspace(3, 7, 401)
@@ -264,6 +265,15 @@ def write_tester_cases(folder):
     lines[joined] = ["".join(lines[joined])]
     (folder / "garbled.txt").write_text("\n".join(lines) + "\n")
     (folder / "empty.txt").write_text("")
+
+    # an output held at one value, and one alternating by +-100 mV around the right +50 fF level
+    stuck = [f"{half} {TESTER_STUCK_MV:.3f}" for half in ("pos", "neg") for _ in range(TESTER_HALF_SAMPLES)]
+    (folder / "stuck.txt").write_text("\n".join(stuck) + "\n")
+    lines = tester_capture(*TESTER_DIES["good"])
+    for index in range(TESTER_HALF_SAMPLES):
+        half, value = lines[index].split()
+        lines[index] = f"{half} {float(value) + (100.0 if index % 2 else -100.0):.3f}"
+    (folder / "oscillating.txt").write_text("\n".join(lines) + "\n")
 
 
 def noise_table(density):
