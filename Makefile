@@ -35,7 +35,7 @@ build: deps build/rtl/sequencer.vvp build/gds/integrator.gds
 # The whole channel with its sequencer at the typical corner, with the integrator extracted. The
 # self-test, the mismatch samples and the 44-frame sine are left to make check.
 main: build
-	@echo "Main job: $(MAIN_BENCHES) benches of the whole channel at tt, no mismatch samples, about ten minutes"
+	@echo "Main job: $(MAIN_BENCHES) benches of the whole channel at tt, no mismatch samples, about six minutes"
 	signoff sim signoff/erips.toml $(MAIN_BENCHES) --corner tt --samples 0
 	cat build/signoff/erips.sim.$(subst $() $(),+,$(MAIN_BENCHES))/spec/table.md
 

@@ -119,6 +119,14 @@ their mean referred to the input through that gain (offset within plus and minus
 level is never judged alone, because a die inside the offset limit can put one level outside
 its own 8% window.
 
+The last four samples of each half must lie within 39.8 mV of each other, or the capture fails
+as unsettled. A die at the specification's noise limit (0.2 fF rms in 25 kHz) has 0.89 fF rms
+in each sample over the 500 kHz of the frame rate, 6.0 mV at the highest gain of 6.72 mV/fF,
+and four such samples spread over 6.4 sigma once in about 28,000 halves. The settling limit of
+the function row, 0.1% of the span, adds 1.3 mV. The tester's own noise is not in this budget.
+Two halves whose levels differ by 39.8 mV or less are reported as a stuck output, and a
+negative difference beyond that as swapped levels.
+
 The procedure takes one capture file for each test condition, for example
 ``python3 -m erips.tester tt.txt vdd_low.txt vdd_high.txt``. It prints the levels, gain, offset
 and verdict of each capture with its file name, then one overall line. The die passes only if
@@ -252,16 +260,34 @@ Stator mismatch
 ---------------
 
 The reference pair follows the cmim corner and the sensor does not, so a sensor with unequal
-stator parasitics can turn the common-mode charge residue into offset. At tt on the schematic,
-with the VCM buffer, the offset stayed below 0.001 fF with stators of 5.0 and 5.5 pF and of 5.0
-and 6.0 pF (offset bench, sim, tt, no mismatch). The extracted channel of the shielded
-routing gave 0.19 fF and 0.36 fF for the same cases at tt (offset, sim, tt, extracted, no
-mismatch). At ss_hot, where the wcs reference pair is largest, it gave 2.85 fF and 5.51 fF (offset, sim,
-ss_hot, extracted, no mismatch). At ff_cold, where the bcs reference pair is smallest, it gave
--2.69 fF and -5.19 fF (offset, sim, ff_cold, extracted, no mismatch). The offset therefore
-moves by about 2.7 fF for each 0.5 pF of stator difference at those corners, and with the
-mismatch of the channel a difference of 1 pF could take it close to the 8 fF limit. The
-sensor's stator parasitics should match within 0.5 pF.
+stator parasitics can turn the common-mode charge residue into offset. The offset bench gave
+the figures below with one stator at 5.0 pF and the other at 5.5 or 6.0 pF (offset, sim,
+extracted, no mismatch, one frame a level). The sensitivity is the slope between the two cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5.0 and 5.5 pF
+     - 5.0 and 6.0 pF
+     - Sensitivity
+   * - tt
+     - 0.19 fF
+     - 0.36 fF
+     - 0.34 fF/pF
+   * - ss_hot (wcs cmim, largest reference pair)
+     - 2.85 fF
+     - 5.51 fF
+     - 5.32 fF/pF
+   * - ff_cold (bcs cmim, smallest reference pair)
+     - -2.69 fF
+     - -5.19 fF
+     - -5.00 fF/pF
+
+With the mismatch of the channel (three sigma near 2 fF at tt), a stator difference of 1 pF
+could take the offset close to the 8 fF limit at a cmim corner. The sensor's stator parasitics
+should match within 0.5 pF. Row ``stator_offset`` prints these cases at the three corners in
+every whole run.
 
 
 Curves

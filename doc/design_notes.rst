@@ -513,3 +513,84 @@ capacitance, no wire resistance). The other blocks stay schematic.
   their end, sample 24 at 0.26 fF (offset, sim, tt, extracted). The hazard stays: a whole run
   can meet such a stop on another sample or bench, and its report then names the run and the
   node.
+
+One frame a level
+-----------------
+
+The step bench showed the first frame after a full-scale step within 0.0016% of its settled
+value at tt and 0.013% at ss_hot, so a staircase level needs no warm-up frame. Each channel
+run now discards frame 0 after the release of RST_N, because at ss_hot that frame is lost
+while the common-mode loops settle, and then takes one frame a level. The step bench holds
+RST_N 1.6 us after the supplies and keeps frame 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Frames before
+     - Frames now
+     - Simulated time before, now
+   * - transfer
+     - 10
+     - 6
+     - 12.4 us, 8.4 us
+   * - offset
+     - 6
+     - 3
+     - 8.4 us, 5.4 us
+   * - step
+     - 9
+     - 7
+     - 12.4 us, 10.4 us
+   * - sine
+     - 42
+     - 41
+     - 44.4 us, 43.4 us
+
+The figures of the old and new benches, each from ``signoff sim`` of that bench alone with
+the integrator extracted and no mismatch (old: the benches of commit 18aa37a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Old
+     - New
+   * - transfer gain, mV/fF
+     - tt
+     - 5.91138
+     - 5.91135
+   * - transfer INL, % of span
+     - tt
+     - 0.00074
+     - 0.00067
+   * - transfer gain, mV/fF
+     - ss_hot
+     - 5.46140
+     - 5.46153
+   * - transfer INL, % of span
+     - ss_hot
+     - 0.00188
+     - 0.00174
+   * - offset, stators 5.0 and 5.5 pF / 5.0 and 6.0 pF, fF
+     - tt
+     - 0.1892 / 0.3611
+     - 0.1903 / 0.3623
+   * - step error, % of span
+     - tt
+     - 0.0016 (README, earlier run)
+     - 0.00157
+   * - step error, % of span
+     - ss_hot
+     - 0.0126 (whole run of 856d0bd)
+     - 0.00834
+
+The gain moved by 0.0005% at tt and 0.002% at ss_hot, under the step error of the runs before,
+and the offset by about 0.001 fF. The new step bench alternates from +100 fF in frame 0
+instead of -100 fF and holds +100 fF for three frames instead of four, so its figure compares
+other frames than before. With the machine shared by up to eight runs, transfer took 370 s of
+wall time at tt against 553 s for the old deck, and 419 s against 535 s at ss_hot. The offset
+at ss_hot and ff_cold with unequal stators moved by under 0.01 fF against the six-frame bench
+(2.851 and 5.510 fF at ss_hot, -2.688 and -5.186 fF at ff_cold), so row ``stator_offset`` now
+runs at tt, ss_hot and ff_cold.

@@ -5,7 +5,10 @@ The plan of the channel was reviewed before any design work by reviewers who had
 requirements and the plan only. Each finding below is a case that they worked by hand and
 that fails with the plan as it stood. The table keeps the case, its severity, what we did
 about it and the test or run in this project that covers it. A later review of the plan
-added the cases R2-1 to R2-3, which were checked against the first cut.
+added the cases R2-1 to R2-3, which were checked against the first cut. The R3 and RV rows
+come from the review of the first cut and of the changed plan, the R4 rows from the review of
+the drawn integrator, and the RM rows from the review of the plan for the model, the logic and
+the loop margins on the extracted integrator.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +232,48 @@ added the cases R2-1 to R2-3, which were checked against the first cut.
        estimate of 44 degrees came from the coupled excitation and the ideal clamp of the old
        bench. The buffer's own loop has 87.7 to 88.3 degrees.
      - ``loop`` bench at every corner, rows ``pm_integrator_cm`` and ``pm_vcm``.
+   * - RM-1
+     - The channel benches released RST_N 0.6 us after the supplies, and at ss_hot the first
+       frame after the release is lost (-149.8 mV against -547.7 mV settled). With one frame a
+       level and none discarded, transfer at ss_hot would give about 3.9 mV/fF and an INL near
+       21%.
+     - breaks gain, INL, the model's agreement
+     - Every channel run but the step bench discards frame 0 after the release and then takes
+       one frame a level: transfer six frames instead of ten, offset three instead of six
+       (-50 and +50 fF, a two-point line), the sine 41 instead of 42. The step bench holds RST_N
+       1.6 us after the supplies and uses frame 0, and now runs seven frames instead of nine.
+       The posts drop frame 0 and fit two levels for the offset.
+     - pytest (tests/test_post.py: a wild frame 0 that must not count, the same error on a
+       measured frame that must, two-point offsets in either order, one level or a capture of
+       frame 0 alone refused); transfer, offset and step at every corner. At tt and ss_hot the
+       gain moved by 0.0005% and 0.002% and the stator offsets by 0.001 fF against the
+       ten-frame benches (design notes, 'One frame a level').
+   * - R4-2
+     - Every level of every channel bench spent a warm-up frame, and the sine, the longest
+       run, started last: the whole CI took 73 to 86 minutes on eight cores.
+     - CI time
+     - One frame a level (RM-1). The locked rows now start with the main function, so the sine
+       starts first.
+     - Whole ``.ci/run`` wall time and CPU in the design notes ('One frame a level'); the
+       unmet aim stays in signoff/pending (``ci_time``).
+   * - R4-3
+     - With stator parasitics of 5.0 and 6.0 pF the offset is 0.36 fF at tt but 5.51 fF at
+       ss_hot and -5.19 fF at ff_cold, and the stator row ran at tt only.
+     - risk (offset on a real sensor)
+     - Row ``stator_offset`` runs at tt, ss_hot and ff_cold on the cheaper offset bench. The
+       datasheet gives the offset per pF of stator difference at each corner.
+     - Offset bench with stators of 5.0 and 5.5 pF, and 5.0 and 6.0 pF, at the three corners
+       of row ``stator_offset`` (stretch, printed).
+   * - R4-5
+     - The tester averaged the last four samples of each half without asking whether they
+       agree. An output alternating between 200 and 400 mV in the +50 fF half passed, and an
+       output stuck at one value was reported as swapped.
+     - a die with an unsettled output passes production test
+     - The last four samples of each half must lie within 39.8 mV of each other: a die at the
+       specification's noise limit (0.2 fF in 25 kHz, 6.0 mV rms a sample at 6.72 mV/fF) spreads
+       wider once in about 28,000 halves, and the settling limit of 0.1% of the span adds
+       1.3 mV. Halves whose levels differ by no more than that are named stuck.
+     - pytest (tests/test_tester.py): an output alternating by 200 mV in either half, the spread
+       at its edge, a stuck output at equal and nearly equal levels, a stuck capture against a
+       failing one and a noisy capture against a good one in both orders, and the command on
+       stuck and oscillating captures (tests/cases/tester).

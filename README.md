@@ -71,7 +71,7 @@ d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the `signoff`
 - `make` installs the Python packages it needs (numpy, scipy, pytest, matplotlib), builds the
   sequencer for co-simulation and the integrator's layout, and runs the main job: the whole
   channel with its sequencer at the typical corner (transfer and power benches without
-  mismatch samples, about ten minutes), printing its results table.
+  mismatch samples, about six minutes), printing its results table.
 - `make check` builds everything, runs the pytest cases, runs `signoff run` whole on each
   configuration in signoff/ (the channel, signoff/erips.toml, and the drawn integrator,
   signoff/integrator.toml) and prints the open items of `signoff/pending`. CI calls it through
