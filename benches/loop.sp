@@ -1,28 +1,24 @@
 ERIPS loop gains: integrator, preamplifier and VCM buffer in every phase of the frame
-.param vdd=3.3
-
-* INTEGRATOR NETWORK FROM THE SCHEMATIC
-* The extracted integrator is one flat subcircuit, so its loops cannot be cut between the OTA and
-* the network. phase_loops therefore takes integrator_network from the schematic, which carries no
-* wire loads, so every margin but pm_vcm is a schematic figure. signoff drops the schematic
-* integrator from this include and supplies the configured one, so phase_vcm runs the extracted
-* integrator. A schematic run (--schematic, the crossings) defines the network twice from the same
-* file, which ngspice accepts.
-.include ../circuits/integrator.sp
+* INTEGRATOR WITH ITS LOOPS CUT
+* The command (erips/loop.py) puts the models, the cells and integrator_loops ahead of this text.
+* integrator_loops is its copy of the configured integrator with the gates of the OTA's input pair
+* and of the devices on the CMFB control node moved to ports of their own. Its ports are those of
+* the integrator, then OUTP, OUTN, BN and the control node, then the gates of the pair (STP side
+* first) and of the control node. Tied back to their nets, these gates give the integrator itself.
 
 * CHANNEL WITH ITS LOOPS CUT
-* Bias, integrator, preamplifier and sample-and-hold as the channel wires them. Each OTA is its
-* core and its CMFB joined through a loop break, so its common-mode loop can be cut at the
-* control node. The switch gates are ports, so the control section sets the phase.
+* Bias, integrator, preamplifier and sample-and-hold as the channel wires them. The integrator is
+* the cut copy. The preamplifier is its OTA's core and CMFB joined through a loop break at the
+* control node, with its schematic network. The switch gates are ports, so the control section
+* sets the phase.
 .subckt phase_loops vdd cm1 cm1b cm2 cm2b reset resetb clamp clampb stp stn
 
 * BIAS
 XBIAS vdd 0 vcm ib_int ib_pre ib_sh bias
 
 * INTEGRATOR
-XINT_CORE vdd 0 ib_int int_inp int_inn int_outp int_outn int_cm_gate int_bn ota_core
-XINT_CMFB vdd 0 vcm int_bn int_outp int_outn int_cm_net cm1 cm1b cm2 cm2b ota_cmfb
-XINT_NET vdd 0 vcm stp stn int_outp int_outn 0 0 0 xp xn reset reset resetb clamp integrator_network
+XINT vdd 0 ib_int vcm stp stn 0 0 0 xp xn reset reset resetb clamp cm1 cm1b cm2 cm2b int_outp int_outn
++ int_bn int_cm_net int_inp int_inn int_cm_gate integrator_loops
 
 * PREAMPLIFIER
 XPRE_CORE vdd 0 ib_pre pre_inp pre_inn pre_outp pre_outn pre_cm_gate pre_bn ota_core
@@ -37,7 +33,8 @@ COUTN outn 0 5p
 * LOOP BREAKS
 * Each break is driven once by a series voltage and once by a shunt current, and the return ratio
 * is formed from both runs, so the loading at the cut drops out. Differential loops are cut at
-* both OTA inputs in antiphase, common-mode loops between the CMFB capacitors and the core.
+* both OTA inputs in antiphase, common-mode loops between the control node and the gates it drives.
+* The integrator's summing nodes and control node keep their wiring capacitance on the network side.
 VINJ_INT_P int_break_p stp dc 0 ac 0
 VMX_INT_P int_break_p int_inp 0
 IINJ_INT_P 0 int_break_p dc 0 ac 0
@@ -95,7 +92,8 @@ LHOLD_N pre_outn xsh.holdn 1e9
 * CHANNEL WITH THE VCM LOOP CUT
 * The blocks as they are, fed by a copy of vcm_buffer whose loop is cut at its inverting input.
 * The copy takes PBIAS and vref from the bias block, whose own buffer drives an idle node. CVCM is
-* set to the bias block's XC3 before the runs.
+* set to the bias block's XC3 before the runs. The integrator is the cut copy with its gates tied
+* back, which is the configured integrator.
 .subckt phase_vcm vdd cm1 cm1b cm2 cm2b reset resetb clamp clampb stp stn
 
 * BIAS AND VCM
@@ -104,7 +102,8 @@ XBUFFER vdd 0 xbias.pbias xbias.vref vcm_input vcm vcm_buffer
 CVCM vcm 0 10p
 
 * CHANNEL
-XINT vdd 0 ib_int vcm stp stn 0 0 0 xp xn reset reset resetb clamp cm1 cm1b cm2 cm2b integrator
+XINT vdd 0 ib_int vcm stp stn 0 0 0 xp xn reset reset resetb clamp cm1 cm1b cm2 cm2b int_outp int_outn
++ int_bn int_cmc stp stn int_cmc integrator_loops
 XPRE vdd 0 ib_pre vcm xp xn pre_outp pre_outn clamp clampb cm1 cm1b cm2 cm2b preamp
 XSH vdd 0 ib_sh pre_outp pre_outn outp outn clampb clamp sample_hold
 COUTP outp 0 5p
@@ -119,12 +118,12 @@ IINJ_VCM_P 0 vcm_break_p dc 0 ac 0
 * As in phase_loops, except that the preamplifier's summing nodes are held at VCM in every phase,
 * so its auto-zero loop is open for the common mode at DC. In RS and SN1 a few microamperes of the
 * output's offset from VCM then flow through the auto-zero switches.
-BINT_CM int_cm_dc 0 V = 0.5*(v(xint.outp)+v(xint.outn)) - v(vcm) + v(xint.xota.bn)
-RINT_CM int_cm_dc xint.xota.cmc 10meg
+BINT_CM int_cm_dc 0 V = 0.5*(v(int_outp)+v(int_outn)) - v(vcm) + v(int_bn)
+RINT_CM int_cm_dc int_cmc 10meg
 BPRE_CM pre_cm_dc 0 V = 0.5*(v(pre_outp)+v(pre_outn)) - v(vcm) + v(xpre.xota.bn)
 RPRE_CM pre_cm_dc xpre.xota.cmc 10meg
-BINT_P int_dc_p 0 V = v(vcm) - v(resetb)/v(vdd)*0.5*(v(xint.outp)-v(xint.outn))
-BINT_N int_dc_n 0 V = v(vcm) + v(resetb)/v(vdd)*0.5*(v(xint.outp)-v(xint.outn))
+BINT_P int_dc_p 0 V = v(vcm) - v(resetb)/v(vdd)*0.5*(v(int_outp)-v(int_outn))
+BINT_N int_dc_n 0 V = v(vcm) + v(resetb)/v(vdd)*0.5*(v(int_outp)-v(int_outn))
 LINT_P int_dc_p stp 1e9
 LINT_N int_dc_n stn 1e9
 LX_P vcm xp 1e9
@@ -176,7 +175,7 @@ CREPLICA_STATOR_N replica_stn 0 5p
 + v(xchannel.int_outp)={0.37*vdd} v(xchannel.int_outn)={0.37*vdd} v(xchannel.pre_outp)={0.37*vdd}
 + v(xchannel.pre_outn)={0.37*vdd} v(xchannel.psp)={0.37*vdd} v(xchannel.psn)={0.37*vdd}
 .nodeset v(xreplica.xbias.nbias)=0.8 v(xreplica.xbias.pbias)={vdd-1.1} v(xreplica.vcm)={0.37*vdd}
-+ v(xreplica.vcm_input)={0.37*vdd} v(xreplica.xint.outp)={0.37*vdd} v(xreplica.xint.outn)={0.37*vdd}
++ v(xreplica.vcm_input)={0.37*vdd} v(xreplica.int_outp)={0.37*vdd} v(xreplica.int_outn)={0.37*vdd}
 + v(xreplica.pre_outp)={0.37*vdd} v(xreplica.pre_outn)={0.37*vdd} v(xreplica.xpre.sump)={0.37*vdd}
 + v(xreplica.xpre.sumn)={0.37*vdd}
 
@@ -258,7 +257,7 @@ foreach phase 1 2 3
       set op_plot = $curplot
       setplot const
       let error = 1
-      let error = max(max(abs(0.5*({$op_plot}.v(xchannel.int_outp) + {$op_plot}.v(xchannel.int_outn)) - {$op_plot}.v(xchannel.vcm)), abs(0.5*({$op_plot}.v(xchannel.pre_outp) + {$op_plot}.v(xchannel.pre_outn)) - {$op_plot}.v(xchannel.vcm))), max(abs(0.5*({$op_plot}.v(xreplica.xint.outp) + {$op_plot}.v(xreplica.xint.outn)) - {$op_plot}.v(xreplica.vcm)), abs(0.5*({$op_plot}.v(xreplica.pre_outp) + {$op_plot}.v(xreplica.pre_outn)) - {$op_plot}.v(xreplica.vcm))))
+      let error = max(max(abs(0.5*({$op_plot}.v(xchannel.int_outp) + {$op_plot}.v(xchannel.int_outn)) - {$op_plot}.v(xchannel.vcm)), abs(0.5*({$op_plot}.v(xchannel.pre_outp) + {$op_plot}.v(xchannel.pre_outn)) - {$op_plot}.v(xchannel.vcm))), max(abs(0.5*({$op_plot}.v(xreplica.int_outp) + {$op_plot}.v(xreplica.int_outn)) - {$op_plot}.v(xreplica.vcm)), abs(0.5*({$op_plot}.v(xreplica.pre_outp) + {$op_plot}.v(xreplica.pre_outn)) - {$op_plot}.v(xreplica.vcm))))
       if error > 0.1
         echo error: outputs off VCM at the operating point of $case, CMFB state $state
         quit 1
@@ -301,10 +300,19 @@ foreach phase 1 2 3
           end
 
           * return ratio and its crossover
-          * The DC paths shape each loop below a few tens of kilohertz, where its gain is far above 1,
-          * so the crossover is sought above 1 kHz.
-          let tv = (1 - {$voltage_plot}.v({$node}_break_p))/{$voltage_plot}.v({$node}_break_p)
-          let ti = i(v.{$source}_p)/i(v.{$ammeter}_p)
+          * A differential loop takes the difference of its two breaks. The extracted summing nodes
+          * are not quite alike, so each break alone also carries a common-mode part that no loop
+          * holds at low frequency, and one side alone can give a return ratio of the wrong sign
+          * there. The DC paths shape each loop below a few tens of kilohertz, where its gain is far
+          * above 1, so the crossover is sought above 1 kHz.
+          if differential
+            let returned = 0.5*({$voltage_plot}.v({$node}_break_p) - {$voltage_plot}.v({$node}_break_n))
+            let ti = (i(v.{$source}_p) - i(v.{$source}_n))/(i(v.{$ammeter}_p) - i(v.{$ammeter}_n))
+          else
+            let returned = {$voltage_plot}.v({$node}_break_p)
+            let ti = i(v.{$source}_p)/i(v.{$ammeter}_p)
+          end
+          let tv = (1 - returned)/returned
           let t = (tv*ti - 1)/(tv + ti + 2)
           let mag_t = mag(t)
           let phase_t = 180/pi*cph(t)
@@ -371,5 +379,8 @@ let vcm_unity_mhz = min(min(min(fc_mhz_rs_nosensor_vcm, fc_mhz_rs_sensor_vcm), m
 let gbw_mhz = gbw_mhz_min
 let dc_gain_db = gain_db_min
 print pm_integrator pm_integrator_cm pm_preamp pm_preamp_cm pm_vcm vcm_unity_mhz gbw_mhz dc_gain_db
+
+* SIMULATOR COST
+rusage equations totiter time elapsed
 .endc
 .end
