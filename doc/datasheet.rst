@@ -253,8 +253,9 @@ coupling across one half of Cint. With the mirrored and shielded routing the cou
 17 fF across each half, and the gain at X is 1.349 mV/fF at ss_hot (integrator_noise, run of
 signoff/integrator.toml, extracted). Cint (eight 190 fF units a side, 1.52 pF) is centred on
 the extracted block, and Ctest is drawn at 47.3 fF, so that with its 3 fF of wiring to the
-summing node it holds the charge of 50 fF of sensor change. The loop bench alone keeps the
-integrator's schematic network, because it cuts the loops between the OTA and that network.
+summing node it holds the charge of 50 fF of sensor change. The loop bench cuts the
+integrator's loops at MOS gates in its own copy of the extracted netlist, so the phase margins
+see the drawn block's wiring.
 
 Stator mismatch
 ---------------

@@ -594,3 +594,71 @@ wall time at tt against 553 s for the old deck, and 419 s against 535 s at ss_ho
 at ss_hot and ff_cold with unequal stators moved by under 0.01 fF against the six-frame bench
 (2.851 and 5.510 fF at ss_hot, -2.688 and -5.186 fF at ff_cold), so row ``stator_offset`` now
 runs at tt, ss_hot and ff_cold.
+
+Loop bench on the extracted integrator
+--------------------------------------
+
+The loop bench is now a command (erips/loop.py) on the configured integrator. It flattens the
+integrator, finds the OTA's input pair (the PMOS gated by STP and STN, with one tail and equal
+widths on both sides) and the devices on the CMFB control node (the inner net with capacitors
+to both outputs, which must drive NMOS only) by their connections, and moves their gates to new
+ports in its own copy. On the extraction it found 8 + 8 pair fingers and X10, X35 and X151 on
+the control node, on the schematic XMC1, XMX1 and XMX2. The wiring capacitance stays on the
+summing nodes and the control node. The preamp keeps its schematic network, and the VCM loop
+runs the copy with its gates tied back. A schematic run of the new bench at tt gave the old
+figures to four digits (78.2012, 65.2204, 69.3212 and 88.7999 degrees).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_integrator, schematic network
+     - pm_integrator, extracted
+     - pm_integrator_cm, schematic network
+     - pm_integrator_cm, extracted
+   * - tt
+     - 78.20
+     - 73.78 (SN1, no sensor)
+     - 65.22
+     - 58.42 (RS, no sensor)
+   * - ss_hot
+     - 79.65
+     - 77.00 (SN1, sensor)
+     - 67.36
+     - 61.14 (RS, no sensor)
+   * - ff_cold
+     - 75.07
+     - 69.13 (SN1, no sensor)
+     - 63.39
+     - 56.13 (RS, no sensor)
+   * - ss_cold
+     - 77.38
+     - 72.73 (SN1, no sensor)
+     - 66.13
+     - 59.60 (RS, no sensor)
+
+Both columns are ``signoff sim`` of the loop bench, the old one rerun at commit 18aa37a with
+three runs sharing the machine. pm_preamp moved by 0.2 degree at most, because the X nodes
+now carry the extracted wiring, and pm_vcm by 0.001 degree. The run took 117 s against 53 s at
+tt and 312 s against 230 s at ss_cold (ngspice's analysis CPU 111.8 s against 51.4 s at tt,
+2,613 against 2,207 equations, the same iteration count).
+
+- **Differential return ratio of the wrong sign below about 100 kHz.** SN1 without the sensor
+  at tt gave -530 at 10 Hz on the extracted integrator, where the schematic gives +3,130. The
+  summing nodes' wiring is not quite alike (227.4 fF from STP to VSS against 236.8 fF from STN),
+  so each break alone also carried a common-mode part that no loop holds at low frequency. A
+  scratch copy without the summing-node wiring lost the effect. Differential loops now form the
+  return ratio from the difference of both breaks. The schematic figures stayed the same to four
+  decimals and the extracted margins moved by 0.3 degree at most.
+- **Where the margin goes.** Scratch runs at tt, SN1 without the sensor, with one break alone,
+  gave 73.45 / 60.61 degrees (differential / common mode) on the full extraction, 74.12 / 61.08
+  without the summing-node wiring, 81.15 / 69.33 with no wiring at all and 79.56 / 68.03 on the
+  schematic. Most of the loss comes from wiring inside the OTA, not on the summing nodes.
+- **Higher loop gain at low frequency on the extraction** (5,230 against 3,130 at 10 Hz). The
+  kit's model files shorten the gate overlap with ``pre_layout=0``, which the extraction sets on
+  every MOS and which would lower the Miller loading. No run has isolated this, so it is a
+  likely cause only.
+- At the crossings, fast_hot_low and slow_fast_passives gave pm_integrator 78.95 and 79.30 and
+  pm_integrator_cm 64.67 and 65.39 degrees on the schematic (loop, sim at the crossings); the
+  other three crossings were not run with the new bench.
+

@@ -277,3 +277,25 @@ the loop margins on the extracted integrator.
        at its edge, a stuck output at equal and nearly equal levels, a stuck capture against a
        failing one and a noisy capture against a good one in both orders, and the command on
        stuck and oscillating captures (tests/cases/tester).
+   * - R4-1
+     - The binding phase margin is judged on the extracted core, but pm_integrator and
+       pm_integrator_cm came from the integrator's schematic network with no wire loads, so
+       2,795 fF of the drawn block's wiring never entered the margins.
+     - blocks the phase margin on the extracted core
+     - The loop bench cuts the loops in its own copy of the extracted integrator (RM-4). The
+       margins fell by 2.7 to 5.9 degrees (differential) and 6.2 to 7.3 degrees (common mode),
+       lowest 69.1 and 56.1 degrees at ff_cold, against 55 and 45.
+     - ``loop`` bench at every corner, rows ``phase_margin`` and ``pm_integrator_cm`` (design
+       notes, 'Loop bench on the extracted integrator').
+   * - RM-4
+     - Splitting the drawn integrator into leaf cells would lose the wiring between them and
+       the gain centring; bringing the OTA's gates out as pins would leave the drawn block an
+       open OTA that LVS never sees joined.
+     - breaks the lock, or judges a netlist the channel does not simulate
+     - The drawn block stays whole. The loop command finds the input pair and the devices on
+       the CMFB control node by their connections and moves their gates to new nets in its own
+       copy. It stops with a message if it finds the pair missing, doubled or unequal, or the
+       control node driving nothing.
+     - ``loop`` bench at every corner; pytest (tests/test_netlist.py, tests/test_loop.py) on
+       small netlists with a known answer and on missing, doubled, unequal and garbled ones.
+

@@ -22,8 +22,8 @@ turns its phases into every switch edge in a fixed order.
 
 The integrator is drawn in KLayout Python from the kit's cells (layout/integrator.py, picture in
 doc/integrator_layout.png) and signed off on its own. The channel's benches simulate it as
-extracted from that layout, except the loop bench, which cuts the integrator's loops on its
-schematic network.
+extracted from that layout. The loop bench cuts the integrator's loops at MOS gates in its own
+copy of the extracted netlist.
 
 ## Results
 
@@ -44,8 +44,8 @@ parts not built yet, are listed in `signoff/pending`.
 | Test level +50 fF / -50 fF | 276 to 324 mV | +295.3 / -295.5 mV | tt | selftest, sim, extracted |
 | SINAD, 25 kHz full-scale sine | 40 dB | 85.4 dB | tt | sine, sim, extracted |
 | Power | 3 mW | 2.33 mW | tt | power, sim, extracted |
-| Integrator phase margin, differential / common mode | 55 / 45 deg | 75.1 / 63.4 deg | ff_cold | loop, sim, integrator network schematic |
-| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 88.2 deg | ff_cold | loop, sim, integrator network schematic |
+| Integrator phase margin, differential / common mode | 55 / 45 deg | 69.1 / 56.1 deg | ff_cold | loop, sim, extracted |
+| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 87.9 deg | ff_cold | loop, sim, preamp schematic on the extracted integrator |
 | VCM buffer phase margin | 45 deg | 87.7 deg | ff_cold | loop, sim, extracted |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | tt, ss_cold | startup, sim |
 | Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
@@ -53,10 +53,11 @@ parts not built yet, are listed in `signoff/pending`.
 | Integrator noise in 25 kHz, estimate from .noise | 0.2 fF | 0.043 fF | ss_hot | integrator_noise, run of signoff/integrator.toml, extracted |
 | Integrator DRC and LVS | zero errors, match | zero errors, match, 81,140 um2 | | run of signoff/integrator.toml |
 
-ff_cold is the corner with the lowest phase margins. The loop bench cuts each loop between the
-OTA and integrator_network, which the flat extracted integrator does not have, so the
-integrator's and the preamp's margins are judged on the integrator's schematic network, and
-only the VCM buffer's loop sees the extracted integrator (signoff/pending). The start-up and
+ff_cold is the corner with the lowest phase margins. The loop bench finds the integrator's input
+pair and the devices on its CMFB control node by their connections in the extracted netlist and
+injects at their gates, so the margins see the drawn block's wiring, which costs 3 to 7 degrees
+against the schematic network (design notes, 'Loop bench on the extracted integrator'). The
+preamp, which is not drawn, keeps its schematic network. The start-up and
 switch-edge figures are from blocks that have not changed since those runs. On the first
 mirrored routing the offset's mean was about -1.9 fF, because REF ran beside XP in two routing
 channels and beside XN in one; each channel now has a grounded track between the paired nets and
@@ -94,7 +95,7 @@ every miss is listed in `signoff/pending`, with its reason.
 | layout/ | the integrator drawn in KLayout Python, and its picture |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | plain ngspice decks, one a row group, and the bench sensor |
-| erips/ | measurement code (frames and sampling, gain, INL, step error, SINAD, offset, noise estimate) and the tester procedure |
+| erips/ | measurement code (frames and sampling, gain, INL, step error, SINAD, offset, noise estimate), the loop bench's netlist surgery and the tester procedure |
 | signoff/ | the locked limits, the project's configurations and the open items |
 | runs/ | configurations that CI does not run: the cost bench and the crossings |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |
