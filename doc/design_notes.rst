@@ -658,7 +658,9 @@ tt and 312 s against 230 s at ss_cold (ngspice's analysis CPU 111.8 s against 51
   kit's model files shorten the gate overlap with ``pre_layout=0``, which the extraction sets on
   every MOS and which would lower the Miller loading. No run has isolated this, so it is a
   likely cause only.
-- At the crossings, fast_hot_low and slow_fast_passives gave pm_integrator 78.95 and 79.30 and
-  pm_integrator_cm 64.67 and 65.39 degrees on the schematic (loop, sim at the crossings); the
-  other three crossings were not run with the new bench.
+- At the crossings the new bench runs on the schematic, where the kit has no layout. It gave
+  pm_integrator 78.95 and 79.30 and pm_integrator_cm 64.67 and 65.39 degrees at fast_hot_low and
+  slow_fast_passives, and 76.91 to 77.38 and 66.13 to 66.28 degrees at slow_cold,
+  slow_cold_high and fast_slow_passives, with pm_preamp at least 71.63 and pm_preamp_cm at least
+  90.12 degrees there (loop, sim at the crossings, runs/crossings.toml).
 
