@@ -4,7 +4,8 @@ Each folder holds what a bench deck writes with wrdata: capture.txt in transfer,
 transfer_garbled, step, sine, offset and selftest, and noise_int.txt, noise_pre.txt and
 gains.txt in noise. The captures are piecewise linear with 1 ns edges, sampled at their
 corners only, and every expected figure follows from the constants below. The folder tester
-holds captures for erips.tester, one test condition a file. Running
+holds captures for erips.tester, one test condition a file, and step_delay the run folders of
+a step-delay sweep as erips.step_delay reads them. Running
 `python3 tests/cases/make_cases.py` rewrites the folders beside this file.
 """
 
@@ -79,6 +80,20 @@ NOISE_PRE_DENSITY = 400e-9
 NOISE_K_INT = 2e-3  # V/fF
 NOISE_K_PRE = 4.0
 NOISE_HOLD_S = 250e-9
+
+# STEP DELAY
+STEP_DELAY_SHIFTS = ["-3", "0", "3", "10"]  # ns, as make step-delay names them
+STEP_DELAY_GAIN = 5.9  # mV/fF, the 0 ns run
+STEP_DELAY_CHANGE_PCT = {None: 0.01, "-3": -0.05, "0": 0.0, "3": 0.02, "10": -0.08}  # None: unpatched
+STEP_DELAY_INL_PCT = 0.0007
+STEP_DELAY_EDGES_NS = {  # unpatched, after their CLK edges
+    "xc_open": 1.31, "az_open": 6.765, "step_rise": 11.96, "rot_step": 15.5,
+    "trk_close": 12.248, "trk_open": 1.68, "step_fall": 4.9, "xc_close": 14.569,
+}
+STEP_DELAY_STEP_ERROR_NS = 0.012  # measured step less the set shift
+STEP_DELAY_DRIFT_NS = 0.003  # of every edge that the patch leaves alone
+STEP_DELAY_RUSAGE = {"Transient iterations": 64991, "Accepted timepoints": 13218,
+                     "Rejected timepoints": 4909, "Transient analysis time": 311.865}
 
 
 # WAVEFORMS
@@ -270,6 +285,39 @@ def noise_table(density):
     return {"frequency": NOISE_FREQ_HZ, "onoise_spectrum": np.full_like(NOISE_FREQ_HZ, density)}
 
 
+def step_delay_name(shift):
+    return "unpatched" if shift is None else f"shift{shift}"
+
+
+def step_delay_files(shift):
+    """values.csv and run.log of one run, as signoff sim and the probed transfer bench leave them."""
+    gain = STEP_DELAY_GAIN * (1 + STEP_DELAY_CHANGE_PCT[shift] / 100)
+    values = (f"row,where,value,unit,netlist\ngain,tt,{gain:.6g},mV/fF,schematic\n"
+              f"inl,tt,{STEP_DELAY_INL_PCT:.6g},%,schematic\n")
+
+    edges = dict(STEP_DELAY_EDGES_NS)
+    if shift is not None:
+        edges = {edge: time + STEP_DELAY_DRIFT_NS for edge, time in edges.items()}
+        for edge in ("step_rise", "rot_step"):
+            edges[edge] = STEP_DELAY_EDGES_NS[edge] + float(shift) + STEP_DELAY_STEP_ERROR_NS
+    log = ["Transient timepoints = 18127"]
+    log += [f"{label} = {value:g}" for label, value in STEP_DELAY_RUSAGE.items()]
+    log += ["Transient iterations for the last time point = 0",
+            "vdd_level           =  3.300000e+00"]
+    log += [f"{'edge_' + edge:<20}=  {1e-9 * time:.6e} targ=  5.38e-06 trig=  5.3755e-06"
+            for edge, time in edges.items()]
+    return values, "\n".join(log) + "\n"
+
+
+def write_step_delay_cases(folder):
+    for shift in [None] + STEP_DELAY_SHIFTS:
+        values, log = step_delay_files(shift)
+        spec = Path(folder) / step_delay_name(shift) / "transfer" / "spec"
+        (spec / "transfer" / "tt").mkdir(parents=True, exist_ok=True)
+        (spec / "values.csv").write_text(values)
+        (spec / "transfer" / "tt" / "run.log").write_text(log)
+
+
 def write_all(root):
     root = Path(root)
     write_table(root / "transfer" / "capture.txt", synth_capture(*transfer_frames()))
@@ -286,6 +334,7 @@ def write_all(root):
     write_table(root / "noise" / "gains.txt",
                 {"k_int": [NOISE_K_INT], "k_pre": [NOISE_K_PRE], "hold": [NOISE_HOLD_S]})
     write_tester_cases(root / "tester")
+    write_step_delay_cases(root / "step_delay")
 
 
 if __name__ == "__main__":
