@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := transfer power
 
-.PHONY: all build deps layout main check test signoff cost crossings clean
+.PHONY: all build deps layout main check test signoff cost crossings step-delay clean
 
 all: main
 
@@ -49,6 +49,43 @@ cost: build
 CROSSINGS_JOBS ?= 2
 crossings: build
 	signoff run runs/crossings.toml -j $(CROSSINGS_JOBS)
+
+# STEP DELAY
+# The transfer bench at tt with the sense step moved from the switch driver's own edge, outside
+# CI. Each run has its own copy of the project, so the bench-only patches of runs/ never touch
+# this one. The unpatched copy carries the probe alone and is the reference for every edge. A
+# figure that misses its row's limit stops the target as a failed run does.
+STEP_SHIFTS := -3 0 3 10
+STEP_DELAY_JOBS ?= 4
+STEP_DELAY_DIR := build/step_delay
+STEP_DELAY_RUNS := unpatched $(addprefix shift,$(STEP_SHIFTS))
+STEP_DELAY_SIM := signoff sim signoff/erips.toml transfer --corner tt --samples 0 --out ../transfer
+
+step-delay: build
+	rm -rf $(STEP_DELAY_DIR)
+	$(MAKE) -j $(STEP_DELAY_JOBS) $(STEP_DELAY_RUNS:%=$(STEP_DELAY_DIR)/%/done)
+	$(PYTHON) -m erips.step_delay $(STEP_DELAY_DIR) $(STEP_SHIFTS)
+
+.PRECIOUS: $(STEP_DELAY_DIR)/%/copied
+$(STEP_DELAY_DIR)/%/copied:
+	mkdir -p $(@D)/project/build
+	git ls-files -z | rsync -a --from0 --files-from=- ./ $(@D)/project/
+	cp -a build/rtl build/gds $(@D)/project/build/
+	cd $(@D)/project && patch -p1 --batch --quiet < $(CURDIR)/runs/step_delay_probe.patch
+	touch $@
+
+$(STEP_DELAY_DIR)/unpatched/done: $(STEP_DELAY_DIR)/unpatched/copied
+	cd $(@D)/project && $(STEP_DELAY_SIM) > ../sim.log 2>&1 || { tail -n 20 ../sim.log; exit 1; }
+	touch $@
+
+# The patch sets step_shift=0 on a line of its own, which is replaced here.
+$(STEP_DELAY_DIR)/shift%/done: $(STEP_DELAY_DIR)/shift%/copied
+	cd $(@D)/project && patch -p1 --batch --quiet < $(CURDIR)/runs/step_delay.patch
+	sed -i 's/^\.param step_shift=0$$/.param step_shift=$*n/' $(@D)/project/circuits/switch_driver.sp
+	test "$$(grep -c '^\.param step_shift=' $(@D)/project/circuits/switch_driver.sp)" = 1
+	grep -qx '\.param step_shift=$*n' $(@D)/project/circuits/switch_driver.sp
+	cd $(@D)/project && $(STEP_DELAY_SIM) > ../sim.log 2>&1 || { tail -n 20 ../sim.log; exit 1; }
+	touch $@
 
 # CHECKS
 test: deps
