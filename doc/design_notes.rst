@@ -664,3 +664,67 @@ tt and 312 s against 230 s at ss_cold (ngspice's analysis CPU 111.8 s against 51
   slow_cold_high and fast_slow_passives, with pm_preamp at least 71.63 and pm_preamp_cm at least
   90.12 degrees there (loop, sim at the crossings, runs/crossings.toml).
 
+Step-delay sweep
+----------------
+
+We moved the sense step's edge at the start of SN2 by -3, 0, +3 and +10 ns from the switch
+driver's own edge (``make step-delay``). Each run is a copy of the project with a bench-only
+patch (runs/step_delay.patch) that feeds the step gate XNST2 a delayed copy of AZ through an
+XSPICE bridge, in place of az_delayed. The delay is calibrated at tt only. A probe patch in
+every copy measures each edge as a delay from its CLK edge in the 0 fF frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift set, ns
+     - Step moved, ns
+     - ROT moved, ns
+     - Gain, mV/fF
+     - INL, % of span
+     - Gain change, %
+   * - none (unpatched)
+     - 0
+     - 0
+     - 5.91135
+     - 0.00067
+     - 0
+   * - -3
+     - -2.993
+     - -3.013
+     - 5.91133
+     - 0.00063
+     - -0.0003
+   * - 0
+     - +0.006
+     - -0.014
+     - 5.91135
+     - 0.00066
+     - 0
+   * - +3
+     - +3.007
+     - +2.987
+     - 5.91138
+     - 0.00076
+     - +0.0005
+   * - +10
+     - +10.006
+     - +9.987
+     - 5.91147
+     - 0.00093
+     - +0.0020
+
+The gain stays within 0.002% of the 0 ns run, against the 0.1% of the review (transfer, sim,
+tt, extracted, one run a shift). XC, AZ and the step's return at the end of SN2 stayed within a
+few ps of the unpatched run, and TRK closed 14 to 41 ps later, which the held sample does not
+see because TRK opens on its own edge. A run cost 13,218 accepted and 4,909 rejected time points
+and 64,991 iterations unpatched, and up to 3.4% more points patched. The sweep takes about ten
+minutes on four cores.
+
+- **Transmission line as the delay.** A lossless line stopped the transient with 'timestep too
+  small' 12 ns into the power-up of a short channel run. The XSPICE bridge delay replaced it.
+- **Calibration.** With az_lead at 4.9 ns the step landed 37 ps early and ROT 59 ps early. At
+  4.94 ns they land within 20 ps, because XNST2 switches earlier on the bridge's 1 ns ramp than
+  on the slower edge of az_delayed.
+- **Edge times rounded.** ngspice prints a measured time to 1 ps, so the probe measures each
+  edge as a delay from its CLK edge, which prints finer.
+

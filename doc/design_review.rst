@@ -298,4 +298,14 @@ the loop margins on the extracted integrator.
        control node driving nothing.
      - ``loop`` bench at every corner; pytest (tests/test_netlist.py, tests/test_loop.py) on
        small netlists with a known answer and on missing, doubled, unequal and garbled ones.
+   * - R4-4
+     - The step-delay sweep of DR-1 (gain flat within 0.1% with the step moved by -3 to +10 ns)
+       had not been built since the first cut. Row ``edge_gap`` bounds the order, not the gain's
+       sensitivity to it.
+     - risk to gain
+     - ``make step-delay`` runs the transfer bench at tt in copies of the project with a
+       bench-only patch that moves the step, and prints the gain and every moved edge. The gain
+       moved by 0.002% at most.
+     - The sweep, run once outside CI (design notes, 'Step-delay sweep'); pytest
+       (tests/test_step_delay.py) on the table's inputs.
 

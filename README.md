@@ -79,9 +79,10 @@ d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the `signoff`
   `.ci/run`.
 
 Outside CI, `make cost` prints the simulator's time points, iterations and CPU a frame of the
-channel at tt, `make layout` redraws the integrator and its picture, and `make crossings` runs
+channel at tt, `make layout` redraws the integrator and its picture, `make crossings` runs
 each block's bench at the crossings of process, supply, temperature and passives
-(runs/crossings.toml).
+(runs/crossings.toml), and `make step-delay` runs the transfer bench at tt with the sense step
+moved by -3 to +10 ns through a bench-only patch in copies of the project.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
