@@ -28,8 +28,7 @@ the loop margins on the extracted integrator.
        before it, in one delay chain in the VDD domain: X clamp, auto-zero, then step and
        track; track opens before the drives return and the resets close.
      - ``switch_driver`` bench, row ``edge_gap`` (every gap at least 2 ns at every corner);
-       ``step`` bench (alternating full-scale frames). The step-delay sweep of the transfer
-       bench is listed in signoff/pending.
+       ``step`` bench (alternating full-scale frames); the step-delay sweep of row R4-4.
    * - DR-2
      - The integrator loop was checked in SN2 only. SN1 without the sensor (production test)
        has 37 to 49 degrees, and the unity-gain reset around the stator node in RS has 18 to
