@@ -92,17 +92,17 @@ Wake-up
 
 CLK should run from power-up. For the first frame after the release to be valid, RST_N must be
 held 1.6 us after the supplies are up with CLK running. The step bench does so (release 2.6 us
-after the start of a 1 us supply ramp) and its first sample lies within 0.012% of the span of
-its settled value at ss_hot (scratch rerun of the step deck). RST_N may also be released 0.6 us
+after the start of a 1 us supply ramp) and its first sample lies within 0.0083% of the span of
+its settled value at ss_hot (step, whole run of c21c28d, extracted). RST_N may also be released 0.6 us
 after the supplies are up if the first frame is discarded: at ss_hot that first frame is lost
 while the common-mode loops settle (design notes), and from the second frame on the samples
-settle as above. The other channel benches release RST_N this early and never measure their
-first frame.
+settle as above. The other channel benches release RST_N this early and discard their first
+frame.
 
 The output common mode settles more slowly than the differential output, by about half its
 error a frame, and is within 10 mV of its final value from the fifth frame after the release
-(step bench, tt). VCM holds within 0.6 mV at every X clamp opening (step bench, tt, ss_hot and
-ff_cold).
+(step bench, tt). VCM holds within 0.06 mV at every X clamp opening at every corner (step,
+whole run of c21c28d).
 
 Test mode
 ---------
@@ -138,8 +138,9 @@ Characteristics
 
 Simulations of the whole channel with the integrator as extracted from its layout (mirrored
 and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics,
-each by ``signoff sim`` of the bench alone, with the project's ``reltol`` of 1e-4. A blank cell was not
-simulated outside the whole run, which judges every corner.
+all from the whole ``.ci/run`` of commit c21c28d, with the project's ``reltol`` of 1e-4. The
+loop bench cuts the integrator's loops in the extracted netlist, and the preamp's on its
+schematic network. A blank cell is a corner that the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -153,14 +154,14 @@ simulated outside the whole run, which judges every corner.
      - Bench
    * - Gain
      - 5.911
-     - 5.461
+     - 5.462
      - 5.468
      - 6.447
      - mV/fF
      - transfer
    * - INL over +-100 fF, share of span
      - 0.0007
-     - 0.0019
+     - 0.0017
      - 0.0019
      - 0.0007
      - %
@@ -174,27 +175,27 @@ simulated outside the whole run, which judges every corner.
      - offset
    * - Step error, first sample after a full-scale step
      - 0.0016
-     -
-     -
-     -
+     - 0.0083
+     - 0.0021
+     - 0.0007
      - % of span
      - step
    * - Test level +50 fF
-     - 295.3
-     -
-     -
-     -
+     - 295.28
+     - 295.03
+     - 295.24
+     - 295.47
      - mV
      - selftest
    * - Test level -50 fF
-     - -295.5
-     -
-     -
-     -
+     - -295.54
+     - -295.21
+     - -295.44
+     - -295.80
      - mV
      - selftest
    * - SINAD, 25 kHz full-scale sine
-     - 85.4
+     - 85.9
      -
      -
      -
@@ -221,17 +222,34 @@ simulated outside the whole run, which judges every corner.
      -
      - fF rms
      - integrator_noise (signoff/integrator.toml)
+   * - Integrator phase margin, differential
+     - 73.8
+     - 77.0
+     - 72.7
+     - 69.1
+     - deg
+     - loop
+   * - Integrator phase margin, common mode
+     - 58.4
+     - 61.1
+     - 59.6
+     - 56.1
+     - deg
+     - loop
+   * - Preamp phase margin, differential
+     - 69.5
+     - 68.2
+     - 71.8
+     - 67.2
+     - deg
+     - loop
    * - Smallest switch-edge gap
      - 5.20
      - 7.38
      - 6.08
      - 3.77
      - ns
-     - switch_driver, schematic
-
-The phase margins are in the README's table. The switch_driver gaps are from reruns of signoff's
-decks with the project's settings, on the switch driver's schematic, which has not changed
-since.
+     - switch_driver
 
 Layout
 ------

@@ -595,6 +595,57 @@ at ss_hot and ff_cold with unequal stators moved by under 0.01 fF against the si
 (2.851 and 5.510 fF at ss_hot, -2.688 and -5.186 fF at ff_cold), so row ``stator_offset`` now
 runs at tt, ss_hot and ff_cold.
 
+The whole ``.ci/run`` of commit c21c28d on a clean clone, with an empty HOME, passed in 55 min
+41 s on eight cores, with 24,948 s of user CPU and 108 s of system CPU (``/usr/bin/time`` over
+the whole script), against 58 min 54 s and 391 minutes of CPU for commit f3ca5e6. The
+channel's spec check took 3,289 s. The run folders' file times, each the wall time of one
+ngspice run with up to eight sharing the machine, add up to 25,057 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds now
+     - Seconds at f3ca5e6
+   * - offset
+     - 30 samples at tt, 6 stator cases
+     - 9,356 and 1,962
+     - 11,372 (32 runs, stator cases at tt only)
+   * - selftest
+     - 4
+     - 4,486
+     - 3,849
+   * - transfer
+     - 6
+     - 2,927
+     - 3,805
+   * - step
+     - 4
+     - 2,497
+     - 2,546
+   * - sine
+     - 1
+     - 2,028
+     - 1,614
+   * - loop, switch_driver, ota_ac, power and the rest
+     - 23
+     - 1,801
+     - under 1,300 each
+
+The sine started first and ended after about 34 minutes, so the whole run is now bound by the
+sum of the runs rather than by the sine. Three things kept the saving small. An offset sample
+still spends most of its time in the wake-up (5,530 time points before frame 0, about 3.6
+frames' worth), so three frames fewer saved only 12% a sample. The stator row now runs four
+more channel runs at the cmim corners, and the loop bench on the extracted integrator costs
+about twice its old CPU. The unchanged selftest and sine took 17% and 26% longer than before,
+because they now ran beside seven other runs for their whole length. The aim of about 40
+minutes on eight cores is not met, and a 2-core machine would need about 3.5 hours
+(``ci_time`` in signoff/pending). ``make cost`` at tt gave 1,527.8 accepted and 563.8 rejected
+time points, 7,465 iterations and 33.7 s of CPU a frame and a wake-up of 5,530 points and
+157.8 s, the same counts as before, because the frame itself did not change (cost, sim, tt,
+extracted, machine shared with other runs).
+
 Loop bench on the extracted integrator
 --------------------------------------
 

@@ -29,27 +29,28 @@ copy of the extracted netlist.
 
 Channel figures are from simulations on transistors, kit capacitors and resistors, with the
 integrator as extracted from its layout (mirrored and shielded routing, Cint 1.52 pF, Ctest
-47.3 fF) and estimated wire loads in the other blocks, which are schematic. "Run" names the bench and how it
-was run: *sim* is `signoff sim` of that bench alone on this design, *run* a whole `signoff run`.
-Every corner of every row is judged again by each whole run. Rows that are not met yet, and
-parts not built yet, are listed in `signoff/pending`.
+47.3 fF) and estimated wire loads in the other blocks, which are schematic. Every figure below
+is from the whole `.ci/run` of commit c21c28d on a clean clone, which judged every corner of
+every row; "Corner" names where the figure stands. Rows that are not met yet, and parts not
+built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Gain | 5.28 to 6.72 mV/fF | 5.911 / 5.461 / 6.447 / 5.468 mV/fF | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
-| INL over +-100 fF | 0.5% of span | 0.0007 / 0.0019 / 0.0007 / 0.0019% | tt / ss_hot / ff_cold / ss_cold | transfer, sim, extracted |
-| Offset over mismatch samples, mean / sigma / mean - 3 sigma | 8 fF | -0.03 / 0.65 / -1.97 fF | tt | offset, sim, extracted, 30 samples |
-| Step error, first sample after a full-scale step | 0.1% of span | 0.0016% | tt | step, sim, extracted |
-| VCM drift at the X clamp opening | 2 mV | 0.026 mV | tt | step, sim, extracted |
-| Test level +50 fF / -50 fF | 276 to 324 mV | +295.3 / -295.5 mV | tt | selftest, sim, extracted |
-| SINAD, 25 kHz full-scale sine | 40 dB | 85.4 dB | tt | sine, sim, extracted |
-| Power | 3 mW | 2.33 mW | tt | power, sim, extracted |
-| Integrator phase margin, differential / common mode | 55 / 45 deg | 69.1 / 56.1 deg | ff_cold | loop, sim, extracted |
-| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 87.9 deg | ff_cold | loop, sim, preamp schematic on the extracted integrator |
-| VCM buffer phase margin | 45 deg | 87.7 deg | ff_cold | loop, sim, extracted |
-| Start-up current ratio | 0.95 to 1.05 | 1.000 | tt, ss_cold | startup, sim |
-| Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, sim |
-| Noise in 25 kHz, estimate from .noise | 0.2 fF | 0.034 fF | ss_hot | noise, sim, extracted |
+| Gain | 5.28 to 6.72 mV/fF | 5.911 / 5.462 / 6.447 / 5.468 mV/fF | tt / ss_hot / ff_cold / ss_cold | transfer, extracted |
+| INL over +-100 fF | 0.5% of span | 0.0007 / 0.0017 / 0.0007 / 0.0019% | tt / ss_hot / ff_cold / ss_cold | transfer, extracted |
+| Offset over mismatch samples, mean / sigma / mean - 3 sigma | 8 fF | -0.03 / 0.65 / -1.97 fF | tt | offset, extracted, 30 samples |
+| Step error, first sample after a full-scale step | 0.1% of span | 0.0016 / 0.0083 / 0.0007 / 0.0021% | tt / ss_hot / ff_cold / ss_cold | step, extracted |
+| VCM drift at the X clamp opening | 2 mV | 0.06 mV | ss_cold | step, extracted |
+| Test level +50 fF / -50 fF | 276 to 324 mV | +295.03 / -295.21 mV | ss_hot, the worst | selftest, extracted |
+| SINAD, 25 kHz full-scale sine | 40 dB | 85.9 dB | tt | sine, extracted |
+| Power | 3 mW | 2.33 mW | tt | power, extracted |
+| Integrator phase margin, differential / common mode | 55 / 45 deg | 69.1 / 56.1 deg | ff_cold | loop, extracted |
+| Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 87.9 deg | ff_cold | loop, preamp schematic on the extracted integrator |
+| VCM buffer phase margin | 45 deg | 87.7 deg | ff_cold | loop, extracted |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | startup |
+| Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver |
+| Noise in 25 kHz, estimate from .noise | 0.2 fF | 0.034 fF | ss_hot | noise, extracted |
+| Offset with stators of 5.0 and 5.5 / 5.0 and 6.0 pF | printed | 0.19 / 0.36, 2.85 / 5.51, -2.69 / -5.19 fF | tt, ss_hot, ff_cold | offset, extracted, no mismatch |
 | Integrator noise in 25 kHz, estimate from .noise | 0.2 fF | 0.043 fF | ss_hot | integrator_noise, run of signoff/integrator.toml, extracted |
 | Integrator DRC and LVS | zero errors, match | zero errors, match, 81,140 um2 | | run of signoff/integrator.toml |
 
@@ -57,12 +58,12 @@ ff_cold is the corner with the lowest phase margins. The loop bench finds the in
 pair and the devices on its CMFB control node by their connections in the extracted netlist and
 injects at their gates, so the margins see the drawn block's wiring, which costs 3 to 7 degrees
 against the schematic network (design notes, 'Loop bench on the extracted integrator'). The
-preamp, which is not drawn, keeps its schematic network. The start-up and
-switch-edge figures are from blocks that have not changed since those runs. On the first
-mirrored routing the offset's mean was about -1.9 fF, because REF ran beside XP in two routing
-channels and beside XN in one; each channel now has a grounded track between the paired nets and
-any other net, and the offset's mean is near zero (design notes, 'Channel on the extracted
-integrator'). Every run used `reltol` of 1e-4, the project's setting.
+preamp, which is not drawn, keeps its schematic network. Each channel run discards the first
+frame after the release of RST_N and takes one frame a level (design notes, 'One frame a
+level'). On the first mirrored routing the offset's mean was about -1.9 fF, because REF ran
+beside XP in two routing channels and beside XN in one; each channel now has a grounded track
+between the paired nets and any other net, and the offset's mean is near zero (design notes,
+'Channel on the extracted integrator'). Every run used `reltol` of 1e-4, the project's setting.
 
 ## Use
 
