@@ -99,6 +99,6 @@ every miss is listed in `signoff/pending`, with its reason.
 | benches/ | plain ngspice decks, one a row group, and the bench sensor |
 | erips/ | measurement code (frames and sampling, gain, INL, step error, SINAD, offset, noise estimate), the loop bench's netlist surgery and the tester procedure |
 | signoff/ | the locked limits, the project's configurations and the open items |
-| runs/ | configurations that CI does not run: the cost bench and the crossings |
+| runs/ | what CI does not run: the cost bench, the crossings and the bench-only patches of the step-delay sweep |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet, design review, design notes and plots |
