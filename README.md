@@ -47,8 +47,8 @@ built yet, are listed in `signoff/pending`.
 | Integrator phase margin, differential / common mode | 55 / 45 deg | 69.1 / 56.1 deg | ff_cold | loop, extracted |
 | Preamp phase margin, differential / common mode | 55 / 45 deg | 67.2 / 87.9 deg | ff_cold | loop, preamp schematic on the extracted integrator |
 | VCM buffer phase margin | 45 deg | 87.7 deg | ff_cold | loop, extracted |
-| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | startup |
-| Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | startup, schematic bias |
+| Smallest switch-edge gap | 2 ns | 3.77 ns | ff_cold | switch_driver, schematic |
 | Noise in 25 kHz, estimate from .noise | 0.2 fF | 0.034 fF | ss_hot | noise, extracted |
 | Offset with stators of 5.0 and 5.5 / 5.0 and 6.0 pF | printed | 0.19 / 0.36, 2.85 / 5.51, -2.69 / -5.19 fF | tt, ss_hot, ff_cold | offset, extracted, no mismatch |
 | Integrator noise in 25 kHz, estimate from .noise | 0.2 fF | 0.043 fF | ss_hot | integrator_noise, run of signoff/integrator.toml, extracted |
