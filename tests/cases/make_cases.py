@@ -5,7 +5,8 @@ transfer_garbled, step, sine, offset and selftest, and noise_int.txt, noise_pre.
 gains.txt in noise. The captures are piecewise linear with 1 ns edges, sampled at their
 corners only, and every expected figure follows from the constants below. The folder tester
 holds captures for erips.tester, one test condition a file, and step_delay the run folders of
-a step-delay sweep as erips.step_delay reads them. Running
+a step-delay sweep as erips.step_delay reads them. The folder model holds parameters of the
+real-number model, typed for the development of the sequencer's testbench. Running
 `python3 tests/cases/make_cases.py` rewrites the folders beside this file.
 """
 
@@ -95,6 +96,20 @@ STEP_DELAY_STEP_ERROR_NS = 0.012  # measured step less the set shift
 STEP_DELAY_DRIFT_NS = 0.003  # of every edge that the patch leaves alone
 STEP_DELAY_RUSAGE = {"Transient iterations": 64991, "Accepted timepoints": 13218,
                      "Rejected timepoints": 4909, "Transient analysis time": 311.865}
+
+# MODEL PARAMETERS
+# The model reads every line as a name and a number and passes over the words after them, so
+# the first line carries the note.
+TYPED_MODEL_PARAMETERS = """\
+gs 5.91 typed for development, not taken from a simulation
+gt 5.95
+k2 0
+k3 0
+y0 0.5
+r 1e-5
+noise 0.04
+seed 1
+"""
 
 
 # WAVEFORMS
@@ -345,6 +360,8 @@ def write_all(root):
                 {"k_int": [NOISE_K_INT], "k_pre": [NOISE_K_PRE], "hold": [NOISE_HOLD_S]})
     write_tester_cases(root / "tester")
     write_step_delay_cases(root / "step_delay")
+    (root / "model").mkdir(parents=True, exist_ok=True)
+    (root / "model" / "params_tt.txt").write_text(TYPED_MODEL_PARAMETERS)
 
 
 if __name__ == "__main__":
