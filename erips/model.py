@@ -315,6 +315,14 @@ def block_includes(run_dir, header, netlist):
     return [header, netlist, STANDARD_CELLS]
 
 
+@dataclass(frozen=True)
+class Blocks:
+    path: Path  # parameter file
+    values: dict
+    front: Front
+    band_noise_fF: float
+
+
 def block_parameters(run_dir, header, netlist):
     """Runs the block simulations at the header's corner and writes the model's parameter file."""
     run_dir = Path(run_dir)
@@ -323,7 +331,7 @@ def block_parameters(run_dir, header, netlist):
     hold_in, hold_out = hold_curve(run_dir, includes)
     noise = noise_estimate(run_dir, includes)
     values = parameters(front, hold_in, hold_out, noise)
-    return write_parameters(values, run_dir / "model_params.txt"), values, front, noise
+    return Blocks(write_parameters(values, run_dir / "model_params.txt"), values, front, noise)
 
 
 # MODEL RUN
@@ -377,8 +385,9 @@ def gain_of(levels_fF, out_mV):
 # COMMAND LINE
 
 def agreement(run_dir, header, netlist):
-    params_path, values, front, band_noise = block_parameters(run_dir, header, netlist)
-    modelled = run_model(run_dir, params_path, STAIRCASE_FF)
+    blocks = block_parameters(run_dir, header, netlist)
+    values, front, band_noise = blocks.values, blocks.front, blocks.band_noise_fF
+    modelled = run_model(run_dir, blocks.path, STAIRCASE_FF)
     levels = np.array(STAIRCASE_FF[post.DISCARDED_FRAMES:])
     model_gain = gain_of(levels, modelled[post.DISCARDED_FRAMES:])
     dc, out, (channel_points, channel_cpu) = channel_staircase(run_dir, header, netlist)
