@@ -62,9 +62,10 @@ ac lin 1 10k 10k
 let k_int = 1.5 * mag(v(xint.outp) - v(xint.outn)) / 10
 let k_pre = mag(v(pp) - v(pn)) / mag(v(xint.outp) - v(xint.outn))
 let hold = 250e-9
+let preamp_gain = mag(v(pp) - v(pn)) / mag(v(xp) - v(xn))
 set wr_singlescale
 set wr_vecnames
-wrdata gains.txt k_int k_pre hold
+wrdata gains.txt k_int k_pre hold preamp_gain
 noise v(xint.outp, xint.outn) VACP dec 200 1k 10g
 setplot previous
 wrdata noise_int.txt onoise_spectrum

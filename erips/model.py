@@ -272,9 +272,18 @@ def parameters(front, hold_in_mV, hold_out_mV, noise_fF, seed=NOISE_SEED):
     fitted with a cubic, chained, and the chain fitted again as Gs x (1 + k2 x + k3 x^2) + y0
     over full scale. The test gain comes from the two test frames through the same curve.
     """
+    # memory: the zero frame after full scale against the zero frame after zero; each level is
+    # then cleared of the share of its previous frame that the reset left behind
     preamp = front.preamp_mV
+    swing = preamp[FULL_SCALE_FRAME] - preamp[ZERO_FRAME]
+    if swing <= 0:
+        raise ModelError(f"gains must be positive: the preamp moves {swing:.4g} mV from 0 to +100 fF")
+    r = (preamp[RESIDUE_FRAME] - preamp[ZERO_FRAME]) / swing
+    settled = preamp.copy()
+    settled[1:] -= r * (preamp[:-1] - preamp[ZERO_FRAME])
+
     levels = np.array(sorted(LEVEL_FRAMES))
-    outputs = np.array([preamp[LEVEL_FRAMES[level]] for level in levels])
+    outputs = np.array([settled[LEVEL_FRAMES[level]] for level in levels])
     preamp_poly = odd_even_fit(levels, outputs)
 
     if not (hold_in_mV.min() < outputs.min() and hold_in_mV.max() > outputs.max()):
@@ -287,11 +296,8 @@ def parameters(front, hold_in_mV, hold_out_mV, noise_fF, seed=NOISE_SEED):
 
     x = np.linspace(-FULL_SCALE_FF, FULL_SCALE_FF, 81)
     y0, gs, c2, c3 = odd_even_fit(x, chain(np.polynomial.polynomial.polyval(x, preamp_poly)))
-    gt = (chain(preamp[TEST_POS_FRAME]) - chain(preamp[TEST_NEG_FRAME])) / (2 * TEST_CHARGE_FF)
+    gt = (chain(settled[TEST_POS_FRAME]) - chain(settled[TEST_NEG_FRAME])) / (2 * TEST_CHARGE_FF)
 
-    # memory: the zero frame after full scale against the zero frame after zero
-    swing = preamp[FULL_SCALE_FRAME] - preamp[ZERO_FRAME]
-    r = (preamp[RESIDUE_FRAME] - preamp[ZERO_FRAME]) / swing
     values = {"gs": gs, "gt": gt, "k2": c2 / gs, "k3": c3 / gs, "y0": y0, "r": r,
               "noise": frame_noise_fF(noise_fF)}
     for name, value in values.items():

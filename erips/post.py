@@ -137,7 +137,7 @@ def selftest(run_dir):
 @bench("noise")
 def noise(run_dir):
     gains = single_row(run_dir / "gains.txt")
-    for name in ("k_int", "k_pre", "hold"):
+    for name in ("k_int", "k_pre", "hold", "preamp_gain"):
         if name not in gains:
             raise CaptureError(f"{run_dir / 'gains.txt'}: no column '{name}'")
 
@@ -148,7 +148,7 @@ def noise(run_dir):
         freq, psd, gains["k_int"] * gains["k_pre"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
     freq, psd = noise_psd_v2_hz(run_dir / "noise_int.txt")
     noise_int = measure.noise_fF(freq, psd, gains["k_int"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
-    return {"noise": noise_total, "noise_int": noise_int}
+    return {"noise": noise_total, "noise_int": noise_int, "preamp_gain": gains["preamp_gain"]}
 
 
 @bench("cost")

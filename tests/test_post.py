@@ -104,6 +104,7 @@ def test_noise():
     noise_pre = referred(cases.NOISE_PRE_DENSITY, cases.NOISE_K_INT * cases.NOISE_K_PRE)
     assert values["noise_int"] == pytest.approx(noise_int, rel=1e-4)
     assert values["noise"] == pytest.approx(noise_pre, rel=1e-4)
+    assert values["preamp_gain"] == pytest.approx(cases.NOISE_PREAMP_GAIN)
     assert "noise_pre" not in values
 
 
@@ -201,9 +202,15 @@ def test_noise_without_gain_column_gives_no_figure(tmp_path):
     refused(run_post("noise", run_dir), "no column 'k_pre'")
 
 
+def test_noise_without_preamp_gain_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    (run_dir / "gains.txt").write_text(" k_int k_pre hold\n 2e-3 4 250e-9\n")
+    refused(run_post("noise", run_dir), "no column 'preamp_gain'")
+
+
 def test_noise_with_two_gain_rows_gives_no_figure(tmp_path):
     run_dir = copy_case(tmp_path, "noise")
-    (run_dir / "gains.txt").write_text(" k_int k_pre hold\n 2e-3 4 250e-9\n 2e-3 4 250e-9\n")
+    (run_dir / "gains.txt").write_text(" k_int k_pre hold preamp_gain\n 2e-3 4 250e-9 4\n 2e-3 4 250e-9 4\n")
     refused(run_post("noise", run_dir), "2 rows of numbers")
 
 

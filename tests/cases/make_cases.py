@@ -81,6 +81,7 @@ NOISE_INT_DENSITY = 60e-9  # V/sqrt(Hz), white
 NOISE_PRE_DENSITY = 400e-9
 NOISE_K_INT = 2e-3  # V/fF
 NOISE_K_PRE = 4.0
+NOISE_PREAMP_GAIN = 3.99
 NOISE_HOLD_S = 250e-9
 
 # STEP DELAY
@@ -356,7 +357,8 @@ def write_all(root):
     write_table(root / "noise" / "noise_int.txt", noise_table(NOISE_INT_DENSITY))
     write_table(root / "noise" / "noise_pre.txt", noise_table(NOISE_PRE_DENSITY))
     write_table(root / "noise" / "gains.txt",
-                {"k_int": [NOISE_K_INT], "k_pre": [NOISE_K_PRE], "hold": [NOISE_HOLD_S]})
+                {"k_int": [NOISE_K_INT], "k_pre": [NOISE_K_PRE], "hold": [NOISE_HOLD_S],
+                 "preamp_gain": [NOISE_PREAMP_GAIN]})
     write_tester_cases(root / "tester")
     write_step_delay_cases(root / "step_delay")
     (root / "model").mkdir(parents=True, exist_ok=True)
