@@ -779,3 +779,165 @@ minutes on four cores.
 - **Edge times rounded.** ngspice prints a measured time to 1 ps, so the probe measures each
   edge as a delay from its CLK edge, which prints finer.
 
+
+Real-number model
+-----------------
+
+The model (model/erips_model.sv) holds one differential output a frame,
+y[n] = Gs xs (1 + k2 xs + k3 xs^2) + Gt xt + y0 + r (y[n-1] - y0) + Gs e[n], where xs counts
+only while SENSE_EN is high and xt is the 50 fF of the test capacitors with the sign of
+TEST_POL. The step is taken at the rise of SN2 and the output changes at its fall. The
+command ``python3 -m erips.model`` (bench ``model``) fits every parameter from block
+simulations at the corner of the run:
+
+- The front end (benches/model_front.sp) is the integrator with the bench sensor and the
+  reference pair, the preamp and, as its load, the sample-and-hold, with the switch driver
+  making every edge. The switch driver's logic inputs come from the kit buffers that the
+  sequencer drives in the channel, fed from sources that the command writes frame by frame as
+  the sequencer would. Nine frames: frame 0 discarded, 0 fF, -100, -50, +50, +100, 0 fF after
+  +100, then a +50 fF and a -50 fF test frame with the sensor at rest. The preamp's output is
+  read 2 ns before each SN2 ends.
+- r is the zero frame after +100 fF against the zero frame after zero, and each level is
+  cleared of that share of its previous frame before the fit.
+- The followers' DC transfer curve (benches/model_hold.sp, 0.7 V each way) and the preamp's
+  five levels are each fitted with a cubic and chained, and the chain is fitted again as
+  Gs x (1 + k2 x + k3 x^2) + y0. Gt comes from the two test frames through the same curve.
+- The noise bench's .noise estimate in 25 kHz is scaled to one sample's sigma by the square
+  root of 500 kHz over 25 kHz, since the CDS-sampled noise is white up to half the frame rate.
+
+The command then runs the model in Icarus (benches/model_tb.sv, with the sequencer making the
+phases) and a channel staircase of its own (benches/model_channel.sp: frame 0 discarded at
+-100 fF, then -100 and +100 fF), and prints the two gains. Figures of ``signoff sim
+signoff/erips.toml model`` at each corner, one corner a run, integrator extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gs, mV/fF
+     - Gt, mV/fF
+     - Channel gain, mV/fF
+     - Model gain, mV/fF
+     - gain_error, %
+     - Model test levels, mV
+     - y0, mV
+     - r
+   * - tt
+     - 5.9110
+     - 5.9074
+     - 5.9112
+     - 5.9082
+     - 0.052
+     - +295.32 / -295.42
+     - -0.05
+     - 2.4e-5
+   * - ss_hot
+     - 5.4619
+     - 5.9024
+     - 5.4616
+     - 5.4590
+     - 0.048
+     - +294.84 / -295.40
+     - -0.28
+     - -7.2e-5
+   * - ff_cold
+     - 6.4459
+     - 5.9116
+     - 6.4467
+     - 6.4434
+     - 0.051
+     - +295.86 / -295.31
+     - +0.27
+     - 2.9e-6
+   * - ss_cold
+     - 5.4680
+     - 5.9062
+     - 5.4678
+     - 5.4653
+     - 0.047
+     - +295.03 / -295.60
+     - -0.29
+     - 2.3e-5
+
+Gs from the blocks lies within 0.015% of the channel's gain at every corner. The model's gain
+differs by about 0.05% because its two frames carry a noise sample each (0.13 to 0.15 fF rms a
+sample). Gt stays near 5.91 mV/fF at every corner, because Ctest follows the cmim corner as
+Cint does, so the model's test levels agree with the selftest bench (ss_hot: +294.84 / -295.40
+mV against +295.03 / -295.21 mV on the transistors). One gain for both, as the first form of
+the equation had, would put the ss_hot test levels at 273 mV.
+
+A model run costs the front end's 14,600 to 15,800 accepted time points (380 to 720 s of CPU)
+and the channel staircase's 8,300 to 9,000 (250 to 380 s), about 11 to 18 minutes of one core
+a corner; the cold corners ran while seven other simulations shared the machine.
+
+- **Corner supplies.** The noise deck sets ``.param vdd=3.3`` for its own runs. Placed after
+  the corner's header, that line ran every corner at 3.3 V. The command now repeats the
+  header's parameters at the end of each deck it composes, as signoff does.
+- **Probes into the extracted integrator.** The noise deck probes ``xint.xota.bn``, which the
+  flat extraction names ``xint.xota_bn``. The first run at tt stopped with a singular matrix at
+  that node. The command now renames such probes when the integrator in the netlist is flat.
+- **Memory in the fit.** With a typed r of 1e-3 the five levels carried a share of their
+  previous frames, and k2 came out 9.1e-6 against 2e-6. Each level is now cleared of it first.
+- **Icarus escapes.** Icarus reads "\r" in a string as the letter r, so the parameter reader
+  took every r in a line for white space and refused the line ``r 1e-4``. It compares with
+  8'd13 now. The reader refuses a value with trailing characters, a name given twice, an
+  unknown name and a missing one (tests/test_model.py).
+
+Model-moving fault
+~~~~~~~~~~~~~~~~~~
+
+The planted fault tests/faults/preamp_feedback_unit.patch adds a second feedback unit on each
+side of the preamp, so Cf2 doubles. The noise bench prints the preamp's gain from X to its
+output in SN2 (3.994 to 3.995 at the four corners, schematic preamp), and row
+``preamp_gain`` (3.96 to 4.04) stops the fault at 1.999. The model bench alone would not: in
+a patched copy at tt its gain fell from 5.908 to 2.956 mV/fF and its test levels to +147.75 /
+-147.79 mV, but the channel fell with it and gain_error stayed at 0.066%. The logic bench,
+which fits the model at tt, would also catch it through the tester's window.
+
+Sequencer's testbench and reset test
+------------------------------------
+
+The sequencer is checked in Icarus with a self-checking testbench around the model
+(benches/sequencer_tb.sv, bench ``logic``). Edge j is the j-th rising CLK edge after RST_N is
+released, and frame n runs from e(4n) to e(4n+4). A change of TEST between e(j-1) and ej acts
+at frame n, the first with 4n > j + 1. The same rule holds for both edges, so a fall in tick 2
+or 3 leaves one more test frame. TEST changes in every tick, 0.5 ns either side of both CLK
+edges and in the middle of each half, and also stays high through reset, with gaps of one to
+four frames and one-tick pulses. The bench checks the phase order and REFRESH every tick
+(REFRESH may be high in the low half of CLK until e0, which ends the reset), and TEST_EN,
+SENSE_EN and TEST_POL against the rule. Each complete test pattern of the model's held output
+is written as a tester capture and judged by erips.tester. With the model fitted at tt by its
+own block simulations, the run gave 110,574 checks (33 of them tester judgements) and no
+failure (``signoff sim signoff/erips.toml logic``, tt, integrator extracted; 439 s of CPU, all
+but about 2 s in the front end).
+
+Copies of the RTL with deliberate slips, each a patch in tests/cases/logic or tests/faults,
+all fail the bench (tests/test_logic.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Failures
+   * - TEST_POL without its inversion (the planted logic fault)
+     - 16,497, every tester judgement 'levels swapped'
+   * - pattern one frame short
+     - 2,073
+   * - REFRESH not gated by CLK
+     - 3,068
+   * - one synchroniser stage
+     - 1,712
+
+The bench's own rule was tried wrong in copies that were not kept (4n > j, 4n > j + 2, and
+"at the next frame boundary" for either edge), and each gave failures on the correct RTL.
+
+The reset test (benches/reset_tb.sv, bench ``reset``) asserts RST_N with a falling edge while
+CLK runs, is held low and is held high, and counts each output that is X or Z afterwards. It
+gave 0 of 18. A copy with TEST_POL left out of the reset gave 3.
+
+- **Icarus and unknown bits.** ``$isunknown`` of a bit of an unpacked array element returned 1
+  whatever its value, and the first reset run counted 18 unknowns. The test compares each bit
+  with 0 and 1 instead.
+- **Reset from time zero.** A reset that is low from time zero, with CLK held, never acts in
+  Icarus, because it has no falling edge. The reset test asserts RST_N with an edge, as a board
+  does after power-up.

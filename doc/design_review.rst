@@ -308,3 +308,39 @@ the loop margins on the extracted integrator.
      - The sweep, run once outside CI (design notes, 'Step-delay sweep'); pytest
        (tests/test_step_delay.py) on the table's inputs.
 
+   * - RM-3
+     - The model's first equation used one gain for sensor and test charge, though Ctest follows
+       the cmim corner and the sensor does not (Gs x 50 fF is 273 mV at ss_hot against 295 mV
+       on the transistors). It carried the previous error instead of the previous output, so a
+       step left no memory, and it added input-referred noise in fF to an output in mV.
+     - model misses test mode, settling and noise
+     - The model has its own test gain Gt, fitted from two test frames of the front-end block
+       simulation, memory r (y[n-1] - y0) from a zero frame after full scale, and a noise
+       sample in fF scaled by Gs. At ss_hot Gs is 5.462 and Gt 5.902 mV/fF, and the model's
+       test levels are +294.84 / -295.40 mV against +295.03 / -295.21 mV on the transistors.
+     - ``model`` bench at every corner, row ``model_agreement`` (0.047 to 0.052%); the
+       self-checking bench's tester judgements on the model fitted at tt; pytest
+       (tests/test_model.py: a typed channel with its own test gain and memory recovered by the
+       fit, and the model against its equation in Icarus).
+   * - RM-2
+     - The cuts save about a third of the CPU, but the sine alone takes about 39 minutes, so the
+       whole CI cannot reach 30 minutes on eight cores; with the model bench and its fault it is
+       near 55 minutes at best.
+     - CI time
+     - The aim stays unmet and listed in signoff/pending (``ci_time``) with its figure. The
+       model-moving fault is aimed at the preamp's gain on the short noise bench (row
+       ``preamp_gain``), not at the model bench, which would rerun its channel staircase at
+       every corner.
+     - Whole ``.ci/run`` wall time and CPU in the design notes ('CI time with the model and the
+       logic').
+   * - RM-5
+     - The plan said that sensing resumes at the next frame boundary after TEST falls. The
+       sequencer applies the synchroniser rule 4n > j + 1 to both edges, so a fall in tick 2 or
+       3 leaves one more test frame. REFRESH is also high for the 25 ns between the release and
+       the first rising CLK edge. A bench written to the plan fails a correct design.
+     - logic_bench fails wrongly
+     - One rule for both edges of TEST in the self-checking bench, and reset lasting until the
+       first rising CLK edge after the release. The datasheet states both.
+     - ``logic`` bench with TEST edges in every tick, near both CLK edges and through reset
+       (110,574 checks, no failure); the bench's rule set wrong in copies gave failures on the
+       correct RTL (design notes, 'Sequencer's testbench and reset test').
