@@ -61,7 +61,9 @@ Timing
 One frame is four ticks of CLK (1 us at 4 MHz). The first rising CLK edge after RST_N is
 released begins tick 0 of frame 0, and every rising edge after it begins the next tick. RST_N
 must be released at least 10 ns before that edge and not within 10 ns after the edge before
-it. CLK may run during reset, and must run for at least one edge while RST_N is low.
+it. CLK may run during reset, and must run for at least one edge while RST_N is low. Reset
+lasts until that first rising edge after the release, so the CMFB refresh runs in every low
+half of CLK until then.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +113,8 @@ While TEST is high the rotor and reference drives stand still and two 50 fF test
 inject the charge of plus or minus 50 fF of sensor change, with or without a sensor attached.
 TEST is synchronised by two flip-flops. If TEST rises between edges j-1 and j, the pattern
 starts with frame n0, the first frame with 4 n0 > j + 1: eight frames at +50 fF, then eight at
--50 fF, repeated while TEST stays high.
+-50 fF, repeated while TEST stays high. A fall of TEST follows the same rule, so a fall in tick
+2 or 3 of a frame leaves one more test frame after it.
 
 The tester takes one sample a frame, averages the last four samples of each half and judges
 the die by the difference of the two levels (gain: 600 mV within 8%, 552 to 648 mV) and by
@@ -274,6 +277,84 @@ the extracted block, and Ctest is drawn at 47.3 fF, so that with its 3 fF of wir
 summing node it holds the charge of 50 fF of sensor change. The loop bench cuts the
 integrator's loops at MOS gates in its own copy of the extracted netlist, so the phase margins
 see the drawn block's wiring.
+
+Model
+-----
+
+The real-number SystemVerilog model (model/erips_model.sv) gives the held differential output
+of frame n as
+
+    y[n] = Gs xs (1 + k2 xs + k3 xs^2) + Gt xt + y0 + r (y[n-1] - y0) + Gs e[n]
+
+with xs the sensor change and xt the test charge (plus or minus 50 fF while TEST_EN is high),
+both in fF, and e[n] a seeded Gaussian sample of the input-referred noise of one held sample.
+Its parameters are fitted from block simulations at the corner of the run (integrator with
+the bench sensor and reference pair into the preamp and sample-and-hold, with the switch driver
+making the edges; the followers' transfer curve; the noise bench's .noise estimate), and the
+model bench compares the model's gain with a channel staircase of its own at the same corner.
+Figures of the model bench, one ``signoff sim`` a corner, integrator extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Gs
+     - 5.911
+     - 5.462
+     - 5.468
+     - 6.446
+     - mV/fF
+   * - Gt
+     - 5.907
+     - 5.902
+     - 5.906
+     - 5.912
+     - mV/fF
+   * - k2
+     - 2.2e-7
+     - 4.3e-7
+     - 3.4e-7
+     - 7.0e-8
+     - 1/fF
+   * - k3
+     - -4.1e-9
+     - -5.2e-10
+     - -1.1e-8
+     - -1.1e-9
+     - 1/fF2
+   * - y0
+     - -0.05
+     - -0.28
+     - -0.29
+     - +0.27
+     - mV
+   * - r
+     - 2.4e-5
+     - -7.2e-5
+     - 2.3e-5
+     - 2.9e-6
+     -
+   * - noise in 25 kHz (.noise estimate)
+     - 0.029
+     - 0.034
+     - 0.025
+     - 0.024
+     - fF rms
+   * - gain against the transistors
+     - 0.052
+     - 0.048
+     - 0.047
+     - 0.051
+     - %
+
+Gt stays near 5.91 mV/fF while Gs follows 1/Cint, because Ctest follows the cmim corner and the
+sensor does not. The gain difference is mostly the noise sample of the model's two frames. y0
+is the offset of nominal devices; the mismatch offset is in the characteristics above.
 
 Stator mismatch
 ---------------
