@@ -1,3 +1,6 @@
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
 STEP_LEVEL_FF = 100.0
@@ -5,6 +8,8 @@ STEP_LEVEL_TOLERANCE_FF = 1.0
 MIN_HELD_FRAMES = 3
 MIN_ALTERNATING_EACH = 2
 SETTLED_SAMPLES = 4
+MIN_SPECTRUM_FRAMES = 64
+HARMONICS = (2, 3, 4, 5)
 
 
 class MeasurementError(ValueError):
@@ -39,16 +44,22 @@ def line_fit(dc_fF, out_mV, levels=3):
     return gain, intercept
 
 
-def gain_and_inl(dc_fF, out_mV):
-    """Gain in mV/fF, and INL as the largest residual of the line in percent of the output span
-    that the line covers over the swept input range."""
+def inl_curve(dc_fF, out_mV):
+    """Gain in mV/fF, and each point's residual from the line in percent of the output span that
+    the line covers over the swept input range."""
     dc, out = pairs(dc_fF, out_mV)
     gain, intercept = line_fit(dc, out)
     residual_mV = out - (gain * dc + intercept)
     span_mV = abs(gain) * (dc.max() - dc.min())
     if span_mV == 0:
         raise MeasurementError("the output does not move with the input")
-    return gain, 100 * np.max(np.abs(residual_mV)) / span_mV
+    return gain, 100 * residual_mV / span_mV
+
+
+def gain_and_inl(dc_fF, out_mV):
+    """Gain in mV/fF, and INL as the largest residual of the line in percent of the output span."""
+    gain, residual_pct = inl_curve(dc_fF, out_mV)
+    return gain, np.max(np.abs(residual_pct))
 
 
 def offset_fF(dc_fF, out_mV):
@@ -135,6 +146,87 @@ def sinad_db(out_mV, frame_rate_hz, signal_hz):
     if residual_rms == 0:
         raise MeasurementError("the residual is exactly zero")
     return 20 * np.log10(sine_rms / residual_rms)
+
+
+# SPECTRUM
+
+@dataclass(frozen=True)
+class Spectrum:
+    frequency_hz: np.ndarray  # bins 0 to N/2
+    power: np.ndarray  # mean square of each bin, in the record's unit squared
+    signal_bin: int
+    harmonic_bins: tuple
+    sinad_db: float
+    snr_db: float
+    thd_db: float
+    noise_floor_dbfs: float  # mean noise power of a bin against the sine's power
+    band_noise: float  # rms from DC to the band's edge, in the record's unit
+
+
+def folded_bin(index, frames):
+    index %= frames
+    return min(index, frames - index)
+
+
+def spectrum_figures(out_mV, frame_rate_hz, cycles, band_hz):
+    """Figures of a coherently sampled sine from its periodogram, with no window.
+
+    The record must hold a whole number of cycles that shares no factor with its length, so
+    that the sine falls in one bin and every sample phase is distinct. Harmonics 2 to 5 are
+    folded about half the frame rate. The noise is every bin above DC except the signal and
+    the harmonics. The band noise is the mean power of the noise bins up to band_hz, scaled to
+    the whole band, so that the excluded bins do not shorten it.
+    """
+    out = samples(out_mV, "output")
+    frames = len(out)
+    if frames < MIN_SPECTRUM_FRAMES:
+        raise MeasurementError(f"{frames} frames, the spectrum needs at least {MIN_SPECTRUM_FRAMES}")
+    if not float(cycles).is_integer():
+        raise MeasurementError(f"{cycles} cycles is not a whole number, the record is not coherent")
+    cycles = int(cycles)
+    if not 0 < cycles < frames / 2:
+        raise MeasurementError(f"{cycles} cycles in {frames} frames lie outside the first Nyquist zone")
+    if math.gcd(cycles, frames) != 1:
+        raise MeasurementError(f"{cycles} cycles and {frames} frames have a common factor, "
+                               f"so the record repeats its sample phases")
+    bin_hz = frame_rate_hz / frames
+    if not 0 < band_hz <= frame_rate_hz / 2:
+        raise MeasurementError(f"a {band_hz} Hz band at {frame_rate_hz} frames/s")
+
+    # one-sided power, summing to the record's mean square
+    power = np.abs(np.fft.rfft(out) / frames) ** 2
+    power[1:] *= 2
+    if frames % 2 == 0:
+        power[-1] /= 2
+    frequency = bin_hz * np.arange(len(power))
+
+    harmonic_bins = tuple(folded_bin(order * cycles, frames) for order in HARMONICS)
+    noise = np.ones(len(power), dtype=bool)
+    noise[0] = noise[cycles] = False
+    noise[list(harmonic_bins)] = False
+
+    signal_power = power[cycles]
+    harmonic_power = np.sum(power[list(harmonic_bins)])
+    noise_power = np.sum(power[noise])
+    if signal_power == 0 or harmonic_power == 0 or noise_power == 0:
+        raise MeasurementError("the signal, the harmonics or the noise hold no power")
+
+    band = noise & (frequency <= band_hz)
+    if not np.any(band):
+        raise MeasurementError(f"no noise bin below {band_hz} Hz")
+    band_noise = math.sqrt(np.mean(power[band]) * band_hz / bin_hz)
+
+    return Spectrum(
+        frequency_hz=frequency,
+        power=power,
+        signal_bin=cycles,
+        harmonic_bins=harmonic_bins,
+        sinad_db=10 * math.log10(signal_power / (noise_power + harmonic_power)),
+        snr_db=10 * math.log10(signal_power / noise_power),
+        thd_db=10 * math.log10(harmonic_power / signal_power),
+        noise_floor_dbfs=10 * math.log10(np.mean(power[noise]) / signal_power),
+        band_noise=band_noise,
+    )
 
 
 # NOISE

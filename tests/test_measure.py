@@ -179,6 +179,66 @@ def test_sinad_refuses_bad_record(frames, signal_hz, message):
         measure.sinad_db(out, 1e6, signal_hz)
 
 
+# SPECTRUM
+
+def coherent_sine(frames, cycles, amplitude, order=3, harmonic=0.0, offset=-8.0):
+    phase = 2 * np.pi * cycles / frames * np.arange(frames) + 0.4
+    return amplitude * np.sin(phase) + harmonic * np.sin(order * phase) + offset
+
+
+def test_spectrum_of_known_harmonic_and_spur():
+    # The third harmonic is 60 dB down. A spur 80 dB down at bin 50 (12.2 kHz) is the only noise,
+    # so the band noise is its rms scaled from the 102 noise bins below 25 kHz to 102.4 bins.
+    out = coherent_sine(4096, 103, 600.0, harmonic=0.6)
+    out += 0.06 * np.cos(2 * np.pi * 50 / 4096 * np.arange(4096))
+    spectrum = measure.spectrum_figures(out, 1e6, 103, 25e3)
+    assert spectrum.signal_bin == 103
+    assert spectrum.harmonic_bins == (206, 309, 412, 515)
+    assert spectrum.thd_db == pytest.approx(-60.0, abs=1e-6)
+    assert spectrum.snr_db == pytest.approx(80.0, abs=1e-6)
+    assert spectrum.sinad_db == pytest.approx(-10 * np.log10((0.6**2 + 0.06**2) / 600**2), abs=1e-6)
+    assert spectrum.noise_floor_dbfs == pytest.approx(-80.0 - 10 * np.log10(2043), abs=1e-6)
+    assert spectrum.band_noise == pytest.approx(0.06 / np.sqrt(2) * np.sqrt(102.4 / 102), rel=1e-9)
+    assert np.sum(spectrum.power) == pytest.approx(np.mean(out**2), rel=1e-12)
+
+
+def test_spectrum_of_known_white_noise():
+    rng = np.random.default_rng(11)
+    out = coherent_sine(4096, 103, 300.0) + rng.normal(0.0, 0.3, 4096)
+    spectrum = measure.spectrum_figures(out, 1e6, 103, 25e3)
+    assert spectrum.snr_db == pytest.approx(10 * np.log10(300.0**2 / 2 / 0.3**2), abs=0.3)
+    assert spectrum.noise_floor_dbfs == pytest.approx(10 * np.log10(2 * 0.3**2 / 4096 / (300.0**2 / 2)), abs=0.3)
+    assert spectrum.band_noise == pytest.approx(0.3 * np.sqrt(25e3 / 500e3), rel=0.15)
+
+
+def test_harmonics_fold_about_half_the_frame_rate():
+    # 3 x 13 = 39 cycles in 64 frames alias to 25, and 5 x 13 = 65 to 1.
+    out = coherent_sine(64, 13, 600.0, harmonic=0.6) + 1e-3 * np.cos(2 * np.pi * 7 / 64 * np.arange(64))
+    spectrum = measure.spectrum_figures(out, 1e6, 13, 100e3)
+    assert spectrum.harmonic_bins == (26, 25, 12, 1)
+    assert spectrum.thd_db == pytest.approx(-60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("frames, cycles, message", [
+    (4096, 102.4, "not a whole number"),
+    (4096, 104, "common factor"),
+    (4096, 2048, "outside the first Nyquist zone"),
+    (32, 7, "32 frames, the spectrum needs at least 64"),
+])
+def test_spectrum_refuses_incoherent_or_short_record(frames, cycles, message):
+    out = coherent_sine(frames, cycles, 600.0, harmonic=0.6) + 0.01 * np.cos(np.arange(frames))
+    with pytest.raises(MeasurementError, match=message):
+        measure.spectrum_figures(out, 1e6, cycles, 25e3)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_spectrum_refuses_non_finite_output(bad):
+    out = coherent_sine(4096, 103, 600.0, harmonic=0.6) + 0.01 * np.cos(np.arange(4096))
+    out[1000] = bad
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.spectrum_figures(out, 1e6, 103, 25e3)
+
+
 # NOISE
 
 def white_cds_variance(density_v2_hz, low_hz, high_hz, hold_s):
