@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := transfer power
 
-.PHONY: all build deps layout main check test signoff cost crossings step-delay clean
+.PHONY: all build deps layout main check test signoff cost crossings step-delay linearity spectrum clean
 
 all: main
 
@@ -86,6 +86,17 @@ $(STEP_DELAY_DIR)/shift%/done: $(STEP_DELAY_DIR)/shift%/copied
 	grep -qx '\.param step_shift=$*n' $(@D)/project/circuits/switch_driver.sp
 	cd $(@D)/project && $(STEP_DELAY_SIM) > ../sim.log 2>&1 || { tail -n 20 ../sim.log; exit 1; }
 	touch $@
+
+# MODEL RECORDS
+# The model's full linearity sweep at every corner and its 25 kHz spectrum at tt, outside CI. A
+# failed run, or a missed gating row of runs/model.toml, stops the target.
+linearity: build
+	signoff sim runs/model.toml linearity --corner tt,ss_hot,ff_cold,ss_cold -j 2
+	cat build/signoff/model.sim.linearity/spec/table.md
+
+spectrum: build
+	signoff sim runs/model.toml spectrum --corner tt
+	cat build/signoff/model.sim.spectrum/spec/table.md
 
 # CHECKS
 test: deps
