@@ -360,8 +360,15 @@ def run_model(run_dir, params_path, staircase_fF, name="model"):
     held = {}
     for line in log.splitlines():
         match = MODEL_LINE.match(line.strip())
-        if match:
-            held[int(match[1])] = float(match[2])
+        if not match:
+            continue
+        frame = int(match[1])
+        if frame in held:
+            raise ModelError(f"the model printed frame {frame} twice; see {work / 'model.log'}")
+        try:
+            held[frame] = float(match[2])
+        except ValueError:
+            raise ModelError(f"frame {frame} holds '{match[2]}'; see {work / 'model.log'}") from None
     if sorted(held) != list(range(len(staircase_fF))):
         raise ModelError(f"the model held {len(held)} frames, {len(staircase_fF)} expected")
     return np.array([held[frame] for frame in range(len(staircase_fF))])
