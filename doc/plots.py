@@ -85,6 +85,33 @@ def sine_plot(runs, out):
     figure.savefig(out / "sine.png", dpi=90)
 
 
+def step_plot(runs, out):
+    found = {corner: corner_frames(runs, "step", corner) for corner in CORNERS}
+    found = {corner: frames for corner, frames in found.items() if frames is not None}
+    if not found:
+        return
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, frames in found.items():
+        frame = np.arange(len(frames))
+        settled = frames.out_mV[-1]
+        low = frames.out_mV[frames.dc_fF < 0][-1]
+        reference = np.where(frames.dc_fF < 0, low, settled)
+        error = 100 * (frames.out_mV - reference) / (settled - low)
+        top.plot(frame, frames.out_mV, "o-", label=corner)
+        bottom.plot(frame, error, "o-",
+                    label=f"{corner}, step error {measure.step_error(frames.dc_fF, frames.out_mV):.4f}%")
+    top.set_ylabel("OUTP - OUTN (mV)")
+    top.legend(fontsize=8)
+    top.grid(True)
+    bottom.set_xlabel("frame after the release of RST_N (1 us)")
+    bottom.set_ylabel("error against its level (% of span)")
+    bottom.legend(fontsize=7)
+    bottom.grid(True)
+    figure.suptitle("Step response from power-up, integrator extracted, step bench", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "step.png", dpi=90)
+
+
 def model_inl_plot(runs, out):
     found = {corner: corner_table(runs, "linearity", corner, "linearity.txt") for corner in CORNERS}
     found = {corner: result for corner, result in found.items() if result is not None}
@@ -137,6 +164,7 @@ def main():
     folders = [Path(folder) for folder in sys.argv[1:] or DEFAULT_FOLDERS]
     transfer_plot(folders, out)
     sine_plot(folders, out)
+    step_plot(folders, out)
     model_inl_plot(folders, out)
     model_spectrum_plot(folders, out)
 
