@@ -20,6 +20,11 @@ turns its phases into every switch edge in a fixed order.
  bias: constant-gm with start-up, VCM divider and buffer ─► both OTAs and the followers
 ```
 
+A real-number SystemVerilog model of the channel (model/erips_model.sv) takes its parameters
+from block simulations at each corner and carries the long records: the linearity sweep in
+1 fF steps and the 25 kHz output spectrum over 4,096 frames. The sequencer has a self-checking
+testbench around the model and a reset test in Icarus.
+
 The integrator is drawn in KLayout Python from the kit's cells (layout/integrator.py, picture in
 doc/integrator_layout.png) and signed off on its own. The channel's benches simulate it as
 extracted from that layout. The loop bench cuts the integrator's loops at MOS gates in its own
@@ -79,7 +84,10 @@ d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the `signoff`
   signoff/integrator.toml) and prints the open items of `signoff/pending`. CI calls it through
   `.ci/run`.
 
-Outside CI, `make cost` prints the simulator's time points, iterations and CPU a frame of the
+Outside CI, `make linearity` sweeps the model from -100 to +100 fF in 1 fF steps at every
+corner and prints its INL, and `make spectrum` prints the SINAD, noise floor and band noise of
+4,096 frames of a 25 kHz sine on the model at tt; each fits the model from its own block
+simulations first. `make cost` prints the simulator's time points, iterations and CPU a frame of the
 channel at tt, `make layout` redraws the integrator and its picture, `make crossings` runs
 each block's bench at the crossings of process, supply, temperature and passives
 (runs/crossings.toml), and `make step-delay` runs the transfer bench at tt with the sense step
@@ -96,9 +104,10 @@ every miss is listed in `signoff/pending`, with its reason.
 | circuits/ | one SPICE subcircuit a block (bias, ota, integrator, preamp, sample_hold, switch_driver), the sequencer's co-simulation view and the channel erips.sp |
 | layout/ | the integrator drawn in KLayout Python, and its picture |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | plain ngspice decks, one a row group, and the bench sensor |
-| erips/ | measurement code (frames and sampling, gain, INL, step error, SINAD, offset, noise estimate), the loop bench's netlist surgery and the tester procedure |
+| model/ | the real-number model of the channel in SystemVerilog |
+| benches/ | plain ngspice decks, one a row group, the bench sensor, and the SystemVerilog testbenches of the model and the sequencer |
+| erips/ | measurement code (frames and sampling, gain, INL, step error, SINAD, spectrum, offset, noise estimate), the loop bench's netlist surgery, the model's block simulations and fit, the sequencer's bench runner and the tester procedure |
 | signoff/ | the locked limits, the project's configurations and the open items |
-| runs/ | what CI does not run: the cost bench, the crossings and the bench-only patches of the step-delay sweep |
+| runs/ | what CI does not run: the cost bench, the crossings, the model's long records and the bench-only patches of the step-delay sweep |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet, design review, design notes and plots |
