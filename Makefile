@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := transfer power
 
-.PHONY: all build deps layout main check test signoff cost crossings step-delay clean
+.PHONY: all build deps layout flow main check test signoff cost crossings step-delay clean
 
 all: main
 
@@ -19,15 +19,29 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# SEQUENCER FLOW
+# The stock OpenROAD flow from the RTL to the routed and timed block in build/flow, about three
+# minutes, outside signoff.
+FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+
+flow:
+	$(PYTHON) -m erips.flow
+
+$(FLOW_GDS): rtl/sequencer.sv $(wildcard flow/*) erips/flow.py
+	$(PYTHON) -m erips.flow
+
 # LAYOUT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 build/gds/integrator.gds: layout/integrator.py circuits/integrator.sp circuits/ota.sp
 	$(KLAYOUT) -r layout/integrator.py
 
-doc/integrator_layout.png: layout/integrator_png.py build/gds/integrator.gds
-	$(KLAYOUT) -r layout/integrator_png.py
+doc/integrator_layout.png: layout/png.py build/gds/integrator.gds
+	$(KLAYOUT) -rd gds=build/gds/integrator.gds -rd png=$@ -rd height=1000 -r layout/png.py
 
-layout: build/gds/integrator.gds doc/integrator_layout.png
+doc/sequencer_layout.png: layout/png.py $(FLOW_GDS)
+	$(KLAYOUT) -rd gds=$(FLOW_GDS) -rd png=$@ -rd height=600 -r layout/png.py
+
+layout: build/gds/integrator.gds doc/integrator_layout.png doc/sequencer_layout.png
 
 build: deps build/rtl/sequencer.vvp build/gds/integrator.gds
 

@@ -2,13 +2,11 @@ import os
 
 import pya
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "integrator.gds")
-PNG = os.path.join(ROOT, "doc", "integrator_layout.png")
+# Called with -rd gds=FILE -rd png=FILE -rd height=PIXELS.
 LAYER_PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 view = pya.LayoutView()
-view.load_layout(GDS, True)
+view.load_layout(gds, True)
 view.load_layer_props(LAYER_PROPERTIES)
 view.max_hier()
 view.zoom_fit()
@@ -17,7 +15,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
 box = view.active_cellview().cell.dbbox()
-height = 1000
-width = int(height * box.width() / box.height())
-view.save_image(PNG, width, height)
-print(f"wrote {PNG}: {width} x {height}")
+image_height = int(height)
+image_width = int(image_height * box.width() / box.height())
+view.save_image(png, image_width, image_height)
+print(f"wrote {png}: {image_width} x {image_height}")
