@@ -941,3 +941,63 @@ gave 0 of 18. A copy with TEST_POL left out of the reset gave 3.
 - **Reset from time zero.** A reset that is low from time zero, with CLK held, never acts in
   Icarus, because it has no falling edge. The reset test asserts RST_N with an edge, as a board
   does after power-up.
+
+Routed sequencer
+----------------
+
+The sequencer goes through the kit's stock OpenROAD flow by one script (``python3 -m
+erips.flow``, bench ``flow``, or ``make flow``). It routes 70 cells, 13 of them flip-flops, in
+a core of 100.32 by 102.06 um, larger than the logic needs because the power ring wants a core
+of 100 um or more. The flow repairs both the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
+Liberty corner, and the SDC is read again after clock tree synthesis so that timing repair sees
+the built tree. Hold repair adds four delay cells on the RST_N and TEST inputs, whose minimum
+input delay of 0 ns meets about 0.2 ns of clock latency.
+
+The routed block is then timed in one OpenSTA session per corner, with that corner's Liberty
+alone, the flow's extraction and a 5% derate on cells and nets. The derate is read back from
+the worst arrivals at the register inputs with and without it. REFRESH is gated by the low half
+of CLK, so it has output delays of its own and its path from CLK is timed as data from either
+clock edge. Figures of ``make flow`` on the merged tree (174 s wall, 190 s of CPU on two cores,
+half of it the kit's DRC deck on one thread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack, ns
+     - 74.119
+     - 74.519
+   * - Hold slack, ns
+     - 0.398
+     - 0.137
+   * - Derate, %
+     - 5.00
+     - 5.00
+   * - Routing, antenna, DRC, slew, capacitance and fanout violations
+     - 0
+     - 0
+
+The worst setup path is CLK's falling edge to REFRESH against its 50 ns output budget, and the
+worst hold path is tick[0] looping back through one inverter at the fast corner.
+
+Two checks are not made, and are written down here:
+
+- **Density rules.** The kit's DRC deck runs with ``densityRules=false``. A block at about 10%
+  use can't meet the global density of Activ, GatPoly and each metal (15 items with the rules
+  on), which the chip's fill sets.
+- **REFRESH's gate.** OpenSTA infers no clock-gating check on the NOR3 that gates REFRESH, even
+  with gated-clock checks enabled, and a combinational generated clock on the port left it
+  unconstrained. The output delays time the path, but the margin by which the gate's
+  registered inputs change after CLK closes it is not a timed check. The gate is closed by the
+  same rising edge that clocks those registers, through one inverter against a flip-flop's
+  clock-to-output time.
+
+- **OpenROAD crash.** ``sta::max_fanout_violation_count`` crashed unless a fanout report had run
+  in the session first, so the script reports the violators before it counts them.
+- **Derate read-back.** Matching the worst-slack paths gave 3.8% early on tick[1], because
+  without the derate another rise or fall path becomes the worst. The worst arrival at each pin
+  gives 5.00%.
+- **Core edges.** A core from 20 to 120 um snapped to 99.84 by 94.50 um, under the power ring's
+  100 um. The edges are now on the site and row grid.
