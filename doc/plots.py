@@ -48,26 +48,36 @@ def row_value(runs, row, corner):
     return float(values[0])
 
 
+def two_panels(height=5.5):
+    return plt.subplots(2, 1, figsize=(6, height), sharex=True)
+
+
+def finish(figure, top, bottom, xlabel, ylabel, title, path, fontsize=None):
+    top.set_ylabel("OUTP - OUTN (mV)")
+    top.legend(fontsize=8)
+    top.grid(True)
+    bottom.set_xlabel(xlabel)
+    bottom.set_ylabel(ylabel)
+    bottom.legend(fontsize=7)
+    bottom.grid(True)
+    figure.suptitle(title, fontsize=fontsize)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def transfer_plot(runs, out):
     found = {corner: corner_frames(runs, "transfer", corner) for corner in CORNERS}
     found = {corner: frames for corner, frames in found.items() if frames is not None}
     if not found:
         return
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    figure, (top, bottom) = two_panels()
     for corner, frames in found.items():
         dc, mV = post.staircase(frames)
         gain, residual_pct = measure.inl_curve(dc, mV)
         top.plot(dc, mV, "o-", label=f"{corner}, {gain:.3f} mV/fF")
         bottom.plot(dc, residual_pct, "o-", label=corner)
-    top.set_ylabel("OUTP - OUTN (mV)")
-    top.legend(fontsize=8)
-    top.grid(True)
-    bottom.set_xlabel("sensor change dC (fF)")
-    bottom.set_ylabel("deviation from line (% of span)")
-    bottom.grid(True)
-    figure.suptitle("Transfer, integrator extracted, transfer bench")
-    figure.tight_layout()
-    figure.savefig(out / "transfer.png", dpi=90)
+    finish(figure, top, bottom, "sensor change dC (fF)", "deviation from line (% of span)",
+           "Transfer, integrator extracted, transfer bench", out / "transfer.png")
 
 
 def sine_plot(runs, out):
@@ -90,7 +100,7 @@ def step_plot(runs, out):
     found = {corner: frames for corner, frames in found.items() if frames is not None}
     if not found:
         return
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    figure, (top, bottom) = two_panels(5)
     for corner, frames in found.items():
         frame = np.arange(len(frames))
         settled = frames.out_mV[-1]
@@ -100,16 +110,8 @@ def step_plot(runs, out):
         top.plot(frame, frames.out_mV, "o-", label=corner)
         bottom.plot(frame, error, "o-",
                     label=f"{corner}, step error {measure.step_error(frames.dc_fF, frames.out_mV):.4f}%")
-    top.set_ylabel("OUTP - OUTN (mV)")
-    top.legend(fontsize=8)
-    top.grid(True)
-    bottom.set_xlabel("frame after the release of RST_N (1 us)")
-    bottom.set_ylabel("error against its level (% of span)")
-    bottom.legend(fontsize=7)
-    bottom.grid(True)
-    figure.suptitle("Step response from power-up, integrator extracted, step bench", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "step.png", dpi=90)
+    finish(figure, top, bottom, "frame after the release of RST_N (1 us)", "error against its level (% of span)",
+           "Step response from power-up, integrator extracted, step bench", out / "step.png", fontsize=9)
 
 
 def model_inl_plot(runs, out):
@@ -117,7 +119,7 @@ def model_inl_plot(runs, out):
     found = {corner: result for corner, result in found.items() if result is not None}
     if not found:
         return
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    figure, (top, bottom) = two_panels()
     for corner, (table, _) in found.items():
         dc = table["level_fF"]
         gain, inl = measure.gain_and_inl(dc, table["out_noiseless_mV"])
@@ -125,18 +127,10 @@ def model_inl_plot(runs, out):
         top.plot(dc, table["out_noiseless_mV"], label=f"{corner}, {gain:.3f} mV/fF")
         bottom.plot(dc, table["residual_noiseless_pct"],
                     label=f"{corner}, INL {inl:.4f}% ({inl_noise:.2f}% with noise)")
-    top.set_ylabel("OUTP - OUTN (mV)")
-    top.legend(fontsize=8)
-    top.grid(True)
-    bottom.set_xlabel("sensor change dC (fF)")
-    bottom.set_ylabel("deviation from line (% of span)")
-    bottom.legend(fontsize=7)
-    bottom.grid(True)
     folders = sorted({str(folder) for _, folder in found.values()})
-    figure.suptitle("Transfer and INL, model fitted to the blocks (integrator extracted), 1 fF steps, "
-                    f"noise off\n{', '.join(folders)}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "model_inl.png", dpi=90)
+    finish(figure, top, bottom, "sensor change dC (fF)", "deviation from line (% of span)",
+           "Transfer and INL, model fitted to the blocks (integrator extracted), 1 fF steps, "
+           f"noise off\n{', '.join(folders)}", out / "model_inl.png", fontsize=9)
 
 
 def model_spectrum_plot(runs, out):

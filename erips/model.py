@@ -434,10 +434,7 @@ def environment():
 
 def main():
     try:
-        figures = agreement(*environment())
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ModelError(f"{name} is {value}")
+        figures = post.finite(agreement(*environment()))
     except (ModelError, CaptureError, OSError, ValueError) as error:
         print(f"erips.model: {error}", file=sys.stderr)
         return 1

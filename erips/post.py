@@ -182,6 +182,14 @@ def cost(run_dir):
 
 # COMMAND LINE
 
+def finite(figures):
+    """The figures, once every one is a finite number."""
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{figure} is {value}")
+    return figures
+
+
 def figure_line(name, value):
     if isinstance(value, (int, np.integer)):
         return f"{name} = {value}"
@@ -201,10 +209,7 @@ def main(argv=None):
 
     # print nothing until every figure is known
     try:
-        figures = BENCHES[name](Path(run_dir))
-        for figure, value in figures.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{figure} is {value}")
+        figures = finite(BENCHES[name](Path(run_dir)))
     except (OSError, ValueError) as error:
         print(f"erips.post {name}: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 import time
@@ -117,10 +116,7 @@ def main(argv=None):
     # print no figure until every one is known
     try:
         run_dir, header, netlist = model.environment()
-        figures = RECORDS[name](run_dir, header, netlist)
-        for figure, value in figures.items():
-            if not math.isfinite(value):
-                raise ModelError(f"{figure} is {value}")
+        figures = post.finite(RECORDS[name](run_dir, header, netlist))
     except (ModelError, CaptureError, OSError, ValueError) as error:
         print(f"erips.records {name}: {error}", file=sys.stderr)
         return 1

@@ -144,13 +144,22 @@ def test_parameter_file_round_trip(tmp_path):
 
 # DECKS
 
+def deck_files(tmp_path, header, netlist, deck):
+    paths = []
+    for name, text in (("header.spice", header), ("cells.spice", netlist), ("deck.sp", deck)):
+        (tmp_path / name).write_text(text)
+        paths.append(tmp_path / name)
+    return paths
+
+
+FLAT = ".subckt integrator A B\nX0 A B xota_bn VSS sg13_hv_pmos\n.ends\n"
+HIERARCHICAL = ".subckt integrator A B\nxota A B ota\n.ends\n"
+
+
 def test_compose_puts_the_corner_last(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* ss_hot\n.temp 125\n.param vdd=3.0\n.param vddl=1.08\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt integrator A B\nX0 A B xota_bn VSS sg13_hv_pmos\n.ends\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("TITLE\n.param vdd=3.3\nB1 a 0 V = v(xint.xota.bn)\n.end\n")
+    header, netlist, deck = deck_files(
+        tmp_path, "* ss_hot\n.temp 125\n.param vdd=3.0\n.param vddl=1.08\n", FLAT,
+        "TITLE\n.param vdd=3.3\nB1 a 0 V = v(xint.xota.bn)\n.end\n")
     text = model.compose(deck, [header, netlist])
     lines = text.splitlines()
     assert lines[0] == "TITLE"
@@ -161,34 +170,18 @@ def test_compose_puts_the_corner_last(tmp_path):
 
 
 def test_compose_keeps_schematic_probes(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=3.3\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt integrator A B\nxota A B ota\n.ends\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("TITLE\nB1 a 0 V = v(xint.xota.bn)\n.end\n")
+    header, netlist, deck = deck_files(tmp_path, "* tt\n.param vdd=3.3\n", HIERARCHICAL,
+                                       "TITLE\nB1 a 0 V = v(xint.xota.bn)\n.end\n")
     assert "v(xint.xota.bn)" in model.compose(deck, [header, netlist])
 
 
-def test_compose_refuses_a_deck_without_end(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt integrator A B\nxota A B ota\n.ends\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("TITLE\nR1 a 0 1k\n")
-    with pytest.raises(ModelError, match="does not end with .end"):
-        model.compose(deck, [header, netlist])
-
-
-def test_compose_refuses_a_netlist_without_integrator(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias A B\n.ends\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("TITLE\n.end\n")
-    with pytest.raises(ModelError, match="holds no integrator"):
+@pytest.mark.parametrize("netlist, deck, message", [
+    (HIERARCHICAL, "TITLE\nR1 a 0 1k\n", "does not end with .end"),
+    (".subckt bias A B\n.ends\n", "TITLE\n.end\n", "holds no integrator"),
+])
+def test_compose_refuses(tmp_path, netlist, deck, message):
+    header, netlist, deck = deck_files(tmp_path, "* tt\n", netlist, deck)
+    with pytest.raises(ModelError, match=message):
         model.compose(deck, [header, netlist])
 
 
