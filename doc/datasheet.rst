@@ -356,6 +356,19 @@ Gt stays near 5.91 mV/fF while Gs follows 1/Cint, because Ctest follows the cmim
 sensor does not. The gain difference is mostly the noise sample of the model's two frames. y0
 is the offset of nominal devices; the mismatch offset is in the characteristics above.
 
+Sequencer
+---------
+
+The sequencer (rtl/sequencer.sv) is synthesised from SystemVerilog and routed with the kit's
+stock OpenROAD flow on sg13g2 standard cells at VDDL: 70 cells, 13 of them flip-flops, in a core
+of 100.32 by 102.06 um. With a 5% derate on cells and nets, the worst setup slack at 4 MHz is
+74.1 ns (slow, 1.08 V, 125 C) and the worst hold slack 0.137 ns (fast, 1.32 V, -40 C), with no
+routing, antenna, DRC or electrical violation (``make flow``; the kit's density rules are left
+to the chip's fill). REFRESH is the one output with a path from CLK, through a gate on the low
+half of CLK, and is timed as data from either clock edge.
+
+.. image:: sequencer_layout.png
+
 Stator mismatch
 ---------------
 
