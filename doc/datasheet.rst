@@ -406,6 +406,36 @@ every whole run.
 Curves
 ------
 
+The transfer at each corner, and its deviation from the fitted line, on the transistors
+(transfer bench, one frame a level, integrator extracted):
+
 .. image:: transfer.png
 
+The step response from power-up with RST_N held 1.6 us (step bench, integrator extracted): the
+first frames alternate between -100 and +100 fF and the last three hold +100 fF.
+
+.. image:: step.png
+
+One period of the 25 kHz full-scale sine on the transistors (sine bench, tt, integrator
+extracted). A transient run is noiseless, so its SINAD shows settling and distortion alone.
+
 .. image:: sine.png
+
+Long records use the model, fitted at each corner by its own block simulations (integrator
+extracted, the other blocks schematic). ``make linearity`` sweeps -100 to +100 fF in 1 fF steps.
+With the model's noise off the INL is 0.0008% at tt, 0.0015% at ss_hot, 0.0034% at ss_cold and
+0.0005% at ff_cold, the same order as the transfer bench on the transistors. With the noise on,
+one sample a level gives 0.17 to 0.24%, which is the noise of single samples and not curvature.
+
+.. image:: model_inl.png
+
+``make spectrum`` runs 4,096 frames of a full-scale sine at 103 cycles (25.146 kHz) on the model
+at tt. The record is coherent, so no window is used. SINAD is 54.8 dB and SNR 54.8 dB, both set
+by the noise, and THD is -81.8 dB, at the level of the noise in its four bins (k2 and k3 alone
+would put the harmonics near -100 dB). The mean noise floor is -87.9 dBFS a bin. The noise in
+25 kHz read from the spectrum, 0.0284 fF rms, agrees with the .noise estimate of 0.0286 fF that
+sets the model's noise, which checks the model's noise sample and its scaling, not the circuit.
+
+.. image:: model_spectrum.png
+
+Both records are from ``make linearity`` and ``make spectrum`` of commit c8a5abf.

@@ -883,6 +883,49 @@ a corner; the cold corners ran while seven other simulations shared the machine.
   8'd13 now. The reader refuses a value with trailing characters, a name given twice, an
   unknown name and a missing one (tests/test_model.py).
 
+Long records
+~~~~~~~~~~~~
+
+``make linearity`` and ``make spectrum`` (runs/model.toml, command erips/records.py) fit the
+model from their own block simulations and then run it in Icarus, 202 frames a corner for the
+sweep and 4,097 for the spectrum. Figures of commit c8a5abf:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain of the sweep, mV/fF
+     - INL, noise off, %
+     - INL, noise on, %
+     - CPU, s
+   * - tt
+     - 5.9099
+     - 0.0008
+     - 0.198
+     - 437
+   * - ss_hot
+     - 5.4603
+     - 0.0015
+     - 0.236
+     - 402
+   * - ss_cold
+     - 5.4669
+     - 0.0034
+     - 0.176
+     - 698
+   * - ff_cold
+     - 6.4449
+     - 0.0005
+     - 0.169
+     - 715
+
+The spectrum at tt gave SINAD 54.82 dB, SNR 54.83 dB, THD -81.8 dB and a noise floor of
+-87.9 dBFS a bin, 433 s of CPU. Its noise in 25 kHz, 0.02841 fF rms, lies within 0.6% of the
+.noise estimate (0.02858 fF) that sets the model's noise, where about 5% is expected from the
+102 bins below 25 kHz. Almost all the CPU of both targets is the front-end transient of the
+fit. The transistor sine bench gives 85.9 dB because a transient is noiseless. Only the
+noiseless INL and the SINAD gate a target run; the other figures are printed.
+
 Model-moving fault
 ~~~~~~~~~~~~~~~~~~
 
