@@ -2,11 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := transfer power
 
-<<<<<<< HEAD
-.PHONY: all build deps layout main check test signoff cost crossings step-delay linearity spectrum clean
-=======
-.PHONY: all build deps layout flow main check test signoff cost crossings step-delay clean
->>>>>>> flow
+.PHONY: all build deps layout flow main check test signoff cost crossings step-delay linearity spectrum clean
 
 all: main
 
