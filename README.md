@@ -87,7 +87,9 @@ d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the `signoff`
 Outside CI, `make linearity` sweeps the model from -100 to +100 fF in 1 fF steps at every
 corner and prints its INL, and `make spectrum` prints the SINAD, noise floor and band noise of
 4,096 frames of a 25 kHz sine on the model at tt; each fits the model from its own block
-simulations first. `make cost` prints the simulator's time points, iterations and CPU a frame of the
+simulations first. `make flow` takes the sequencer through the kit's stock OpenROAD flow and
+prints its violations and its slack at the slow and fast corners, as the flow bench does in CI.
+`make cost` prints the simulator's time points, iterations and CPU a frame of the
 channel at tt, `make layout` redraws the integrator and its picture, `make crossings` runs
 each block's bench at the crossings of process, supply, temperature and passives
 (runs/crossings.toml), and `make step-delay` runs the transfer bench at tt with the sense step
@@ -102,7 +104,8 @@ every miss is listed in `signoff/pending`, with its reason.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block (bias, ota, integrator, preamp, sample_hold, switch_driver), the sequencer's co-simulation view and the channel erips.sp |
-| layout/ | the integrator drawn in KLayout Python, and its picture |
+| layout/ | the integrator drawn in KLayout Python, and the script that draws the pictures of the layouts |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and timing script |
 | rtl/ | the sequencer in SystemVerilog |
 | model/ | the real-number model of the channel in SystemVerilog |
 | benches/ | plain ngspice decks, one a row group, the bench sensor, and the SystemVerilog testbenches of the model and the sequencer |
