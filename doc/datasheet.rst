@@ -95,7 +95,7 @@ Wake-up
 CLK should run from power-up. For the first frame after the release to be valid, RST_N must be
 held 1.6 us after the supplies are up with CLK running. The step bench does so (release 2.6 us
 after the start of a 1 us supply ramp) and its first sample lies within 0.0083% of the span of
-its settled value at ss_hot (step, whole run of c21c28d, extracted). RST_N may also be released 0.6 us
+its settled value at ss_hot (step, whole run of 6807e31, extracted). RST_N may also be released 0.6 us
 after the supplies are up if the first frame is discarded: at ss_hot that first frame is lost
 while the common-mode loops settle (design notes), and from the second frame on the samples
 settle as above. The other channel benches release RST_N this early and discard their first
@@ -104,7 +104,7 @@ frame.
 The output common mode settles more slowly than the differential output, by about half its
 error a frame, and is within 10 mV of its final value from the fifth frame after the release
 (step bench, tt). VCM holds within 0.06 mV at every X clamp opening at every corner (step,
-whole run of c21c28d).
+whole run of 6807e31).
 
 Test mode
 ---------
@@ -141,7 +141,7 @@ Characteristics
 
 Simulations of the whole channel with the integrator as extracted from its layout (mirrored
 and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics,
-all from the whole ``.ci/run`` of commit c21c28d, with the project's ``reltol`` of 1e-4. The
+all from the whole ``.ci/run`` of commit 6807e31, with the project's ``reltol`` of 1e-4. The
 loop bench cuts the integrator's loops in the extracted netlist, and the preamp's on its
 schematic network. A blank cell is a corner that the row does not run.
 
@@ -292,7 +292,7 @@ Its parameters are fitted from block simulations at the corner of the run (integ
 the bench sensor and reference pair into the preamp and sample-and-hold, with the switch driver
 making the edges; the followers' transfer curve; the noise bench's .noise estimate), and the
 model bench compares the model's gain with a channel staircase of its own at the same corner.
-Figures of the model bench, one ``signoff sim`` a corner, integrator extracted:
+Figures of the model bench in the whole ``.ci/run`` of commit 6807e31, integrator extracted:
 
 .. list-table::
    :header-rows: 1
@@ -310,25 +310,25 @@ Figures of the model bench, one ``signoff sim`` a corner, integrator extracted:
      - 6.446
      - mV/fF
    * - Gt
-     - 5.907
+     - 5.908
      - 5.902
      - 5.906
      - 5.912
      - mV/fF
    * - k2
-     - 2.2e-7
+     - 5.3e-8
      - 4.3e-7
      - 3.4e-7
      - 7.0e-8
      - 1/fF
    * - k3
-     - -4.1e-9
+     - -3.3e-9
      - -5.2e-10
      - -1.1e-8
      - -1.1e-9
      - 1/fF2
    * - y0
-     - -0.05
+     - -0.04
      - -0.28
      - -0.29
      - +0.27

@@ -807,8 +807,8 @@ simulations at the corner of the run:
 
 The command then runs the model in Icarus (benches/model_tb.sv, with the sequencer making the
 phases) and a channel staircase of its own (benches/model_channel.sp: frame 0 discarded at
--100 fF, then -100 and +100 fF), and prints the two gains. Figures of ``signoff sim
-signoff/erips.toml model`` at each corner, one corner a run, integrator extracted:
+-100 fF, then -100 and +100 fF), and prints the two gains. Figures of the model bench in
+the whole ``.ci/run`` of commit 6807e31, integrator extracted:
 
 .. list-table::
    :header-rows: 1
@@ -823,13 +823,13 @@ signoff/erips.toml model`` at each corner, one corner a run, integrator extracte
      - y0, mV
      - r
    * - tt
-     - 5.9110
-     - 5.9074
-     - 5.9112
-     - 5.9082
+     - 5.9109
+     - 5.9075
+     - 5.9113
+     - 5.9081
      - 0.052
-     - +295.32 / -295.42
-     - -0.05
+     - +295.33 / -295.42
+     - -0.04
      - 2.4e-5
    * - ss_hot
      - 5.4619
@@ -866,9 +866,10 @@ Cint does, so the model's test levels agree with the selftest bench (ss_hot: +29
 mV against +295.03 / -295.21 mV on the transistors). One gain for both, as the first form of
 the equation had, would put the ss_hot test levels at 273 mV.
 
-A model run costs the front end's 14,600 to 15,800 accepted time points (380 to 720 s of CPU)
-and the channel staircase's 8,300 to 9,000 (250 to 380 s), about 11 to 18 minutes of one core
-a corner; the cold corners ran while seven other simulations shared the machine.
+A model run costs the front end's 14,600 to 15,800 accepted time points and the channel
+staircase's 8,300 to 9,000 (``signoff sim`` of each corner alone). In the whole CI the front end
+took 467 to 821 s of CPU and the staircase 243 to 396 s, 4,060 s for the four corners, with
+eight runs sharing the machine.
 
 - **Corner supplies.** The noise deck sets ``.param vdd=3.3`` for its own runs. Placed after
   the corner's header, that line ran every corner at 3.3 V. The command now repeats the
@@ -1044,3 +1045,54 @@ Two checks are not made, and are written down here:
   gives 5.00%.
 - **Core edges.** A core from 20 to 120 um snapped to 99.84 by 94.50 um, under the power ring's
   100 um. The edges are now on the site and row grid.
+
+CI time with the model and the logic
+------------------------------------
+
+The whole ``.ci/run`` of commit 6807e31 on a clean clone, with an empty HOME, passed in 70 min
+44 s on eight cores, with 29,593 s of user CPU and 139 s of system CPU (``/usr/bin/time`` over
+the whole script): pytest 369 passed, SIGNOFF PASS on signoff/erips.toml (29 of 29 spec items,
+3 of 3 faults) and on signoff/integrator.toml. The channel's spec check took 3,820 s and its
+faults 372 s. Each run folder's wall time, from its command file to its last file, with up to
+eight runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - offset
+     - 36
+     - 10,785
+   * - selftest
+     - 4
+     - 4,541
+   * - model
+     - 4
+     - 4,060
+   * - transfer
+     - 6
+     - 2,752
+   * - step
+     - 4
+     - 2,507
+   * - sine
+     - 1
+     - 2,024
+   * - logic, and its planted fault
+     - 2
+     - 937
+   * - loop
+     - 4
+     - 739
+   * - switch_driver, ota_ac, power, flow and the rest
+     - 33
+     - 1,315
+
+Against commit c21c28d (55 min 41 s, 25,056 s of CPU) the model bench added about 4,060 s,
+the logic bench and its fault about 940 s (each fits the model at tt), the flow 216 s, and the
+noise bench, which now runs at every corner for row ``preamp_gain``, 24 s. A two-core machine
+would need about 4.1 hours, over CI's two hours, so ``ci_time`` stays open with this figure.
+The lever is still the channel frame (1,528 accepted time points at tt against 1,000 aimed
+at), and the model's front end, which is nine such frames.

@@ -332,7 +332,8 @@ the loop margins on the extracted integrator.
        ``preamp_gain``), not at the model bench, which would rerun its channel staircase at
        every corner.
      - Whole ``.ci/run`` wall time and CPU in the design notes ('CI time with the model and the
-       logic').
+       logic'): 70 min 44 s and 29,732 s of CPU for commit 6807e31, 4,060 s of it the model
+       bench and about 940 s the logic bench and its fault.
    * - RM-5
      - The plan said that sensing resumes at the next frame boundary after TEST falls. The
        sequencer applies the synchroniser rule 4n > j + 1 to both edges, so a fall in tick 2 or

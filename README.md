@@ -33,11 +33,12 @@ copy of the extracted netlist.
 ## Results
 
 Channel figures are from simulations on transistors, kit capacitors and resistors, with the
-integrator as extracted from its layout (mirrored and shielded routing, Cint 1.52 pF, Ctest
-47.3 fF) and estimated wire loads in the other blocks, which are schematic. Every figure below
-is from the whole `.ci/run` of commit c21c28d on a clean clone, which judged every corner of
-every row; "Corner" names where the figure stands. Rows that are not met yet, and parts not
-built yet, are listed in `signoff/pending`.
+integrator as extracted from its layout (mirrored and shielded routing, Cint 1.52 pF, Ctest 47.3
+fF) and estimated wire loads in the other blocks, which are schematic. Every figure below is
+from the whole `.ci/run` of commit 6807e31 on a clean clone, which judged every corner of every
+row; "Corner" names where the figure stands. The model rows and the logic rows come from the
+same run; the long records on the model are from the make targets named. What is not met is
+listed in `signoff/pending`: only the aim of a 30-minute CI.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -58,6 +59,13 @@ built yet, are listed in `signoff/pending`.
 | Offset with stators of 5.0 and 5.5 / 5.0 and 6.0 pF | printed | 0.19 / 0.36, 2.85 / 5.51, -2.69 / -5.19 fF | tt, ss_hot, ff_cold | offset, extracted, no mismatch |
 | Integrator noise in 25 kHz, estimate from .noise | 0.2 fF | 0.043 fF | ss_hot | integrator_noise, run of signoff/integrator.toml, extracted |
 | Integrator DRC and LVS | zero errors, match | zero errors, match, 81,140 um2 | | run of signoff/integrator.toml |
+| Model gain against the transistors | 2% | 0.052 / 0.048 / 0.051 / 0.047% | tt / ss_hot / ff_cold / ss_cold | model, blocks and channel extracted |
+| Preamp gain from X, SN2 | 3.96 to 4.04 | 3.9941 | ff_cold | noise, schematic preamp |
+| Sequencer testbench around the model: failures / checks | 0 / at least 1 | 0 / 110,574 | tt | logic, model fitted at tt, extracted |
+| Unknown outputs after reset | 0 | 0 | | reset, Icarus |
+| Routed sequencer: violations, setup slack, hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 74.119 ns, 0.137 ns, 5.00% | slow and fast Liberty | flow, stock OpenROAD flow |
+| Model INL over +-100 fF in 1 fF steps, noise off | 0.5% of span | 0.0008 / 0.0015 / 0.0005 / 0.0034% | tt / ss_hot / ff_cold / ss_cold | `make linearity` of commit c8a5abf, model |
+| Model SINAD, 4,096 frames of a 25.146 kHz full-scale sine | 40 dB | 54.8 dB, set by noise | tt | `make spectrum` of commit c8a5abf, model |
 
 ff_cold is the corner with the lowest phase margins. The loop bench finds the integrator's input
 pair and the devices on its CMFB control node by their connections in the extracted netlist and
