@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from erips import netlist
+from erips.ngspice import failures
 from erips.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,9 +16,6 @@ CUT_CELL = "integrator_loops"
 SUMMING_NODES = ("STP", "STN")
 FIGURES = ("pm_integrator", "pm_integrator_cm", "pm_preamp", "pm_preamp_cm", "pm_vcm", "vcm_unity_mhz",
            "gbw_mhz", "dc_gain_db")
-FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                      r"unable to open|too (few|many) parameters for subcircuit|unknown subckt|"
-                      r"could not find a valid modelname", re.IGNORECASE)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -45,7 +43,7 @@ def is_figure(line):
 def figures(log):
     """The bench's figures from the ngspice log; any sign of a failed simulation is an error."""
     lines = log.splitlines()
-    failed = [line.strip() for line in lines if FAILURES.search(line)]
+    failed = failures(log)
     if failed:
         raise LoopError(f"ngspice failed: {failed[0]}")
     found = {}

@@ -10,6 +10,7 @@ import numpy as np
 
 from erips import capture, post
 from erips.capture import CaptureError
+from erips.ngspice import failures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -46,9 +47,6 @@ TEST_POS_FRAME, TEST_NEG_FRAME = 7, 8
 # One discarded frame at -100 fF, then -100 and +100 fF, as benches/model_channel.sp drives it.
 STAIRCASE_FF = [-100.0, -100.0, 100.0]
 
-FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                      r"unable to open|too (few|many) parameters for subcircuit|unknown subckt|"
-                      r"could not find a valid modelname|^\s*(vvp|ivl|cosim).*error", re.IGNORECASE)
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 MODEL_LINE = re.compile(r"^model frame (\d+) y = (\S+)$")
 
@@ -108,7 +106,7 @@ def run_ngspice(deck_text, run_dir, name):
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (run_dir / f"{name}.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+    failed = failures(log)
     if done.returncode != 0 or failed:
         reason = failed[0] if failed else f"ngspice exited with {done.returncode}"
         raise ModelError(f"{name}: {reason}; see {run_dir / (name + '.log')}")
@@ -117,8 +115,8 @@ def run_ngspice(deck_text, run_dir, name):
 
 def rusage(log, name):
     """Accepted time points and transient CPU of a run, for the cost figures."""
-    points = re.findall(r"^Accepted timepoints = (\S+)$", log, re.MULTILINE)
-    cpu = re.findall(r"^Transient analysis time = (\S+)$", log, re.MULTILINE)
+    points = re.findall(rf"^{post.RUSAGE['accepted']} = (\S+)$", log, re.MULTILINE)
+    cpu = re.findall(rf"^{post.RUSAGE['cpu']} = (\S+)$", log, re.MULTILINE)
     if len(points) != 1 or len(cpu) != 1:
         raise ModelError(f"{name}: no rusage report in the log")
     return float(points[0]), float(cpu[0])
