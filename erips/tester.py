@@ -73,9 +73,9 @@ class Verdict:
     def margin_text(self):
         smallest = min(self.gain_margin, self.offset_margin, self.spread_margin)
         if self.gain_margin == smallest:
-            return f"level difference {self.difference_mV:.1f} mV, {self.gain_margin:.0%} of the gain window left"
+            return f"level difference {self.difference_mV:.1f} mV, {self.gain_margin:.0%} of the test gain window left"
         if self.offset_margin == smallest:
-            return f"offset {self.offset_fF:+.2f} fF, {self.offset_margin:.0%} of the offset window left"
+            return f"test offset {self.offset_fF:+.2f} fF, {self.offset_margin:.0%} of the offset window left"
         return f"spread {self.spread_mV:.1f} mV within a half, {self.spread_margin:.0%} of its window left"
 
 
@@ -154,8 +154,8 @@ def judge(pos_mV, neg_mV):
     if not low_mV <= difference_mV <= high_mV:
         faults.append(f"level difference {difference_mV:.1f} mV outside {low_mV:.0f} to {high_mV:.0f} mV")
     if abs(offset) > OFFSET_LIMIT_FF:
-        faults.append(f"offset {offset:+.2f} fF outside +-{OFFSET_LIMIT_FF:.0f} fF")
-    return verdict(not faults, "; ".join(faults) or "gain and offset within limits")
+        faults.append(f"test offset {offset:+.2f} fF outside +-{OFFSET_LIMIT_FF:.0f} fF")
+    return verdict(not faults, "; ".join(faults) or "test gain and test offset within limits")
 
 
 def judge_all(captures, names=None):
@@ -223,8 +223,8 @@ def capture_lines(verdict, prefix=""):
     return [
         f"{prefix}level_pos = {verdict.level_pos_mV:.2f} mV",
         f"{prefix}level_neg = {verdict.level_neg_mV:.2f} mV",
-        f"{prefix}gain = {verdict.gain_mV_per_fF:.4f} mV/fF",
-        f"{prefix}offset = {verdict.offset_fF:+.3f} fF",
+        f"{prefix}test_gain = {verdict.gain_mV_per_fF:.4f} mV/fF",
+        f"{prefix}test_offset = {verdict.offset_fF:+.3f} fF",
         f"{prefix}spread = {verdict.spread_mV:.2f} mV",
         f"{prefix}{'PASS' if verdict.passed else 'FAIL'}: {verdict.reason}",
     ]

@@ -242,7 +242,7 @@ def test_passing_die_names_the_least_margin_in_either_order(order):
     die = judged_die([(name, dies[name]) for name in order])
     assert die.passed
     assert die.names[die.worst] == "tight"
-    assert die.reason == "least margin in tight: level difference 624.0 mV, 50% of the gain window left"
+    assert die.reason == "least margin in tight: level difference 624.0 mV, 50% of the test gain window left"
 
 
 @pytest.mark.parametrize("order", [("good", "high_offset"), ("high_offset", "good")])
@@ -251,7 +251,7 @@ def test_passing_die_names_an_offset_as_its_least_margin(order):
     die = judged_die([(name, dies[name]) for name in order])
     assert die.passed
     assert die.names[die.worst] == "high_offset"
-    assert die.reason == "least margin in high_offset: offset -6.00 fF, 25% of the offset window left"
+    assert die.reason == "least margin in high_offset: test offset -6.00 fF, 25% of the offset window left"
 
 
 @pytest.mark.parametrize("order", [("low_gain", "high_offset"), ("high_offset", "low_gain")])
@@ -260,7 +260,7 @@ def test_two_failing_captures_name_the_farther_outside(order):
     die = judged_die([(name, dies[name]) for name in order])
     assert not die.passed
     assert die.names[die.worst] == "high_offset"
-    assert die.reason == "worst capture high_offset: offset +12.00 fF outside +-8 fF (2 of 2 failing)"
+    assert die.reason == "worst capture high_offset: test offset +12.00 fF outside +-8 fF (2 of 2 failing)"
 
 
 @pytest.mark.parametrize("order", [("low_gain", "swapped"), ("swapped", "low_gain")])
@@ -310,8 +310,8 @@ def capture_file(tmp_path, pos, neg):
 def test_cli_pass(tmp_path):
     result = run_cli(capture_file(tmp_path, half(330.0, 1), half(-270.0, -1)))
     assert result.returncode == 0
-    assert "gain = 6.0000 mV/fF" in result.stdout
-    assert "offset = +5.000 fF" in result.stdout
+    assert "test_gain = 6.0000 mV/fF" in result.stdout
+    assert "test_offset = +5.000 fF" in result.stdout
     assert result.stdout.splitlines()[-1].startswith("PASS")
 
 
@@ -356,13 +356,13 @@ def test_cli_several_captures_prints_each():
     assert len(lines) == 19
     for expected in [
         f"{paths[0]}: level_pos = 312.00 mV",
-        f"{paths[0]}: offset = +2.000 fF",
+        f"{paths[0]}: test_offset = +2.000 fF",
         f"{paths[0]}: spread = 0.00 mV",
-        f"{paths[0]}: PASS: gain and offset within limits",
+        f"{paths[0]}: PASS: test gain and test offset within limits",
         f"{paths[1]}: level_neg = -318.24 mV",
-        f"{paths[1]}: gain = 6.2400 mV/fF",
-        f"{paths[1]}: offset = -1.000 fF",
-        f"{paths[2]}: gain = 5.4000 mV/fF",
+        f"{paths[1]}: test_gain = 6.2400 mV/fF",
+        f"{paths[1]}: test_offset = -1.000 fF",
+        f"{paths[2]}: test_gain = 5.4000 mV/fF",
         f"{paths[2]}: FAIL: level difference 540.0 mV outside 552 to 648 mV",
     ]:
         assert expected in lines
@@ -381,7 +381,7 @@ def test_cli_passing_die_names_the_least_margin_in_either_order(order):
     result = run_cli(*map(case_path, order))
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1] == (
-        f"PASS: least margin in {case_path('tight')}: level difference 624.0 mV, 50% of the gain window left")
+        f"PASS: least margin in {case_path('tight')}: level difference 624.0 mV, 50% of the test gain window left")
 
 
 @pytest.mark.parametrize("order", [("high_offset", "swapped"), ("swapped", "high_offset")])
