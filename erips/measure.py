@@ -231,45 +231,100 @@ def spectrum_figures(out_mV, frame_rate_hz, cycles, band_hz):
 
 # NOISE
 
-def cds_factor(freq_hz, hold_s):
-    """Power transfer of the difference of two samples taken hold_s apart."""
-    return 4 * np.sin(np.pi * freq_hz * hold_s) ** 2
+@dataclass
+class ChannelNoise:
+    """Input-referred rms in the band, fF, of each sample and of the frame's difference."""
+    hold: float
+    clamp: float
+    auto_zero: float
+    correlated: float  # signed, the share that CDS and the auto-zero remove
+    total: float
 
 
 def trapezoid(y, x):
     return np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2
 
 
-def noise_fF(freq_hz, psd_v2_hz, volts_per_fF, hold_s, frame_rate_hz, band_hz):
-    """Input-referred rms noise in fF of a clocked stage, estimated from .noise.
+def cosine_integral(y, x, omega):
+    """Integral of y(x) cos(omega x), with y linear between the points and the cosine exact.
 
-    This is an estimate, because a transient run is noiseless and ngspice has no periodic
-    noise analysis. The stage's output noise psd (one-sided, V^2/Hz) is sampled twice per
-    frame, hold_s apart (correlated double sampling), so the sampled variance is the
-    integral of psd(f) * 4 sin^2(pi f hold_s) df, taken by the trapezoid rule in linear
-    frequency over the .noise points. That variance folds white into 0 to frame_rate/2, so
-    the rms in the band is sqrt(variance * band / (frame_rate / 2)), and dividing by
-    volts_per_fF refers it to the input. The sweep must resolve the sin^2 ripple (period
-    1/hold_s in frequency) wherever the psd still counts.
+    The points need not resolve the cosine's period.
     """
+    slope = np.diff(y) / np.diff(x)
+    sin, cos = np.sin(omega * x), np.cos(omega * x)
+    return np.sum(np.diff(y * sin) / omega + slope * np.diff(cos) / omega**2)
+
+
+def noise_spectrum(freq_hz, psd_v2_hz, name):
     freq, psd = pairs(freq_hz, psd_v2_hz)
     if len(freq) < 2:
-        raise MeasurementError("the noise spectrum needs two frequencies or more")
+        raise MeasurementError(f"the {name} spectrum needs two frequencies or more")
     if freq[0] < 0 or np.any(np.diff(freq) <= 0):
-        raise MeasurementError("the noise frequencies must be positive and rising")
+        raise MeasurementError(f"the {name} frequencies must be positive and rising")
     if np.any(psd < 0):
-        raise MeasurementError("the noise spectrum goes negative")
+        raise MeasurementError(f"the {name} spectrum goes negative")
+    return freq, psd
+
+
+def gain_V_per_fF(value, name):
+    if not (np.isfinite(value) and value != 0):
+        raise MeasurementError(f"{name} gain {value}")
+    return abs(value)
+
+
+def channel_noise_fF(freq_hz, hold_v2_hz, clamp_v2_hz, auto_zero_v2_hz, k_int, k_pre, preamp_gain,
+                     hold_s, frame_rate_hz, band_hz):
+    """Input-referred noise of a frame's sample, estimated from the .noise spectra of the
+    configurations whose noise a switch freezes.
+
+    A frame's sample is the voltage frozen on the hold capacitors when the track switch opens at
+    the end of SN2, less the error stored at the end of SN1. The stored error is the integrator's
+    output, frozen with C_H when the X clamp opens and taken by the auto-zero 2 ns later (the
+    clamp's own kT/C at X is in both and cancels), and the preamp's summing nodes, frozen when the
+    auto-zero opens. Each spectrum is one-sided in V^2/Hz on the one frequency grid, and a frozen
+    sample holds its whole power.
+
+    The hold spectrum is referred through k_int k_pre, the integrator's output through k_int
+    and the summing nodes through the gain at X, k_int k_pre / preamp_gain. Their true weight
+    against X is (C_H + Cx) / (C_H + Cin2 + Cx) + Cp / Cin2, about 0.8 plus the OTA's input and
+    wiring capacitance over Cin2, and is taken as 1.
+
+    CDS subtracts the SN1 sample s1 from the SN2 sample s2, so with both in fF^2/Hz the variance
+    is the integral of s1 + s2 - 2 sqrt(s1 s2) cos(2 pi f hold_s). That treats each source that
+    the samples share as seen in phase by both. It holds at low frequency, where 1/f noise cancels
+    and the preamp's own noise leaves its residue, and the cross term averages out well above
+    1 / hold_s. With s1 = s2 it is the CDS of one stationary spectrum. The terms alone count their
+    1/f noise down to the first frequency, which the cross term takes out again. The difference
+    is white from frame to frame, so the band holds band / (frame_rate / 2) of it.
+    """
+    freq, hold = noise_spectrum(freq_hz, hold_v2_hz, "hold")
+    _, clamp = noise_spectrum(freq, clamp_v2_hz, "clamp")
+    _, auto_zero = noise_spectrum(freq, auto_zero_v2_hz, "auto-zero")
     if not hold_s > 0:
         raise MeasurementError(f"hold time {hold_s} s")
     nyquist_hz = frame_rate_hz / 2
     if not 0 < band_hz <= nyquist_hz:
         raise MeasurementError(f"a {band_hz} Hz band at {frame_rate_hz} frames/s")
-    if not (np.isfinite(volts_per_fF) and volts_per_fF != 0):
-        raise MeasurementError(f"gain {volts_per_fF} V/fF")
+    k_int = gain_V_per_fF(k_int, "integrator")
+    k_pre = gain_V_per_fF(k_pre, "preamp")
+    k_x = k_int * k_pre / gain_V_per_fF(preamp_gain, "X-to-preamp")
 
-    variance_v2 = trapezoid(psd * cds_factor(freq, hold_s), freq)
-    band_rms_v = np.sqrt(variance_v2 * band_hz / nyquist_hz)
-    return band_rms_v / abs(volts_per_fF)
+    # referred, fF^2/Hz
+    second = hold / (k_int * k_pre) ** 2
+    clamp = clamp / k_int**2
+    auto_zero = auto_zero / k_x**2
+    first = clamp + auto_zero
+
+    variances = [trapezoid(psd, freq) for psd in (second, clamp, auto_zero)]
+    cross = 2 * cosine_integral(np.sqrt(first * second), freq, 2 * np.pi * hold_s)
+    total = sum(variances) - cross
+    if not total > 0:
+        raise MeasurementError(f"the frame's variance is {total} fF^2")
+
+    def band_rms(variance_fF2):
+        return math.copysign(math.sqrt(abs(variance_fF2) * band_hz / nyquist_hz), variance_fF2)
+
+    return ChannelNoise(*(band_rms(value) for value in (*variances, cross, total)))
 
 
 def quadrature_sum(*values):

@@ -141,14 +141,25 @@ def noise(run_dir):
         if name not in gains:
             raise CaptureError(f"{run_dir / 'gains.txt'}: no column '{name}'")
 
-    # The sample-and-hold takes the preamp output, so that spectrum carries every source of the
-    # SN2 configuration and sets the figure. The integrator output alone is printed beside it.
-    freq, psd = noise_psd_v2_hz(run_dir / "noise_pre.txt")
-    noise_total = measure.noise_fF(
-        freq, psd, gains["k_int"] * gains["k_pre"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
-    freq, psd = noise_psd_v2_hz(run_dir / "noise_int.txt")
-    noise_int = measure.noise_fF(freq, psd, gains["k_int"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
-    return {"noise": noise_total, "noise_int": noise_int, "preamp_gain": gains["preamp_gain"]}
+    freq, hold = noise_psd_v2_hz(run_dir / "noise_hold.txt")
+    spectra = {}
+    for name in ("clamp", "az"):
+        path = run_dir / f"noise_{name}.txt"
+        other_freq, spectra[name] = noise_psd_v2_hz(path)
+        if len(other_freq) != len(freq) or np.any(other_freq != freq):
+            raise CaptureError(f"{path}: frequencies differ from those of noise_hold.txt")
+
+    terms = measure.channel_noise_fF(
+        freq, hold, spectra["clamp"], spectra["az"], gains["k_int"], gains["k_pre"],
+        gains["preamp_gain"], gains["hold"], FRAME_RATE_HZ, NOISE_BAND_HZ)
+    return {
+        "noise": terms.total,
+        "noise_hold": terms.hold,
+        "noise_clamp": terms.clamp,
+        "noise_az": terms.auto_zero,
+        "noise_cds": terms.correlated,
+        "preamp_gain": gains["preamp_gain"],
+    }
 
 
 @bench("cost")

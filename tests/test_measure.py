@@ -241,50 +241,128 @@ def test_spectrum_refuses_non_finite_output(bad):
 
 # NOISE
 
-def white_cds_variance(density_v2_hz, low_hz, high_hz, hold_s):
+HOLD_S = 250e-9
+K_INT, K_PRE, PREAMP_GAIN = 2e-3, 3.0, 4.0  # gain at X 1.5 mV/fF
+
+
+def white_cds_variance(density, low_hz, high_hz, hold_s):
     """Integral of S * 4 sin^2(pi f T) df from low to high."""
     def integral(f):
         return 2 * f - np.sin(2 * np.pi * f * hold_s) / (np.pi * hold_s)
-    return density_v2_hz * (integral(high_hz) - integral(low_hz))
+    return density * (integral(high_hz) - integral(low_hz))
+
+
+def band(variance):
+    return np.sqrt(variance * 25e3 / 500e3)
+
+
+def channel(freq, hold, clamp, auto_zero, **changes):
+    arguments = dict(k_int=K_INT, k_pre=K_PRE, preamp_gain=PREAMP_GAIN, hold_s=HOLD_S,
+                     frame_rate_hz=1e6, band_hz=25e3)
+    arguments.update(changes)
+    full = np.ones_like(freq)
+    return measure.channel_noise_fF(freq, hold * full, clamp * full, auto_zero * full, **arguments)
 
 
 @pytest.mark.parametrize("high_hz", [10e6, 1.1e6])
-def test_noise_of_white_psd(high_hz):
-    freq = np.logspace(3, np.log10(high_hz), 2001)
-    psd = np.full_like(freq, (60e-9) ** 2)
-    variance = white_cds_variance((60e-9) ** 2, 1e3, high_hz, 250e-9)
-    expected = np.sqrt(variance * 25e3 / 500e3) / 2e-3
-    assert measure.noise_fF(freq, psd, 2e-3, 250e-9, 1e6, 25e3) == pytest.approx(expected, rel=1e-4)
+def test_equal_samples_give_the_cds_of_one_spectrum(high_hz):
+    # 0.03 fF/rtHz in each sample: 180 nV at the hold, 60 nV at the integrator's output
+    freq = np.logspace(3, np.log10(high_hz), 201)
+    noise = channel(freq, (0.03 * K_INT * K_PRE) ** 2, (0.03 * K_INT) ** 2, 0.0)
+    assert noise.total == pytest.approx(band(white_cds_variance(0.03**2, 1e3, high_hz, HOLD_S)), rel=1e-9)
+    assert noise.hold == pytest.approx(noise.clamp, rel=1e-12)
+    assert noise.auto_zero == 0
 
 
-def test_noise_of_white_psd_by_hand():
-    # 3.6e-15 V^2/Hz to 10 MHz, doubled by CDS, 25 kHz of 500 kHz, over 2 mV/fF: 0.03 fF.
-    freq = np.logspace(0, 7, 3001)
-    psd = np.full_like(freq, 3.6e-15)
-    assert measure.noise_fF(freq, psd, 2e-3, 250e-9, 1e6, 25e3) == pytest.approx(0.03, rel=1e-3)
-    assert measure.noise_fF(freq, psd, -2e-3, 250e-9, 1e6, 25e3) == pytest.approx(0.03, rel=1e-3)
+def test_cds_of_a_rising_spectrum_on_few_points():
+    # S = c f in both samples, 21 points over 2.5 ripples of the CDS factor
+    c = 1e-3
+    freq = np.linspace(0.0, 10e6, 21)
+    noise = channel(freq, c * freq * (K_INT * K_PRE) ** 2, c * freq * K_INT**2, 0.0)
+    omega = 2 * np.pi * HOLD_S
+
+    def integral(f):
+        return c * f**2 - 2 * c * (f * np.sin(omega * f) / omega + np.cos(omega * f) / omega**2)
+
+    assert noise.total == pytest.approx(band(integral(10e6) - integral(0.0)), rel=1e-9)
+
+
+def test_cosine_integral_of_a_line():
+    omega = 2 * np.pi * HOLD_S
+    freq = np.logspace(3, 7, 11)
+
+    def integral(f):
+        return (3 + 1e-6 * f) * np.sin(omega * f) / omega + 1e-6 * np.cos(omega * f) / omega**2
+
+    expected = integral(1e7) - integral(1e3)
+    assert measure.cosine_integral(3 + 1e-6 * freq, freq, omega) == pytest.approx(expected, rel=1e-9)
+
+
+def test_cds_by_hand():
+    # 3.6e-15 V^2/Hz at the integrator's output in both samples to 10 MHz, doubled by CDS,
+    # 25 kHz of 500 kHz, over 2 mV/fF: 0.03 fF.
+    freq = np.logspace(0, 7, 301)
+    noise = channel(freq, 3.6e-15 * K_PRE**2, 3.6e-15, 0.0)
+    assert noise.total == pytest.approx(0.03, rel=1e-3)
+
+
+def test_terms_are_referred_through_their_own_gains():
+    # 1 fF/rtHz from each source, 1 Hz to 1 MHz: each term alone is sqrt(1e6 / 20) fF
+    freq = np.linspace(1.0, 1e6 + 1.0, 11)
+    noise = channel(freq, (K_INT * K_PRE) ** 2, K_INT**2, (K_INT * K_PRE / PREAMP_GAIN) ** 2)
+    for term in (noise.hold, noise.clamp, noise.auto_zero):
+        assert term == pytest.approx(np.sqrt(1e6 / 20), rel=1e-12)
+
+
+def test_auto_zero_leaves_the_preamp_residue():
+    # The preamp's own noise v reaches the hold as (1 + r) v and the auto-zero sample as r v,
+    # with r = 4. Far below 1 / hold only v is left: 1 fF/rtHz over 100 Hz.
+    freq = np.linspace(1000.0, 1100.0, 101)
+    x_gain = K_INT * K_PRE / PREAMP_GAIN
+    noise = channel(freq, (5 * K_INT * K_PRE) ** 2, 0.0, (4 * x_gain) ** 2)
+    omega = 2 * np.pi * HOLD_S
+    variance = 41 * 100 - 40 * (np.sin(omega * 1100.0) - np.sin(omega * 1000.0)) / omega
+    assert noise.total == pytest.approx(band(variance), rel=1e-9)
+    assert noise.total == pytest.approx(band(100.0), rel=1e-3)
 
 
 def test_cds_rejects_slow_noise():
     # Well below 1/hold the CDS factor is (2 pi f hold)^2, so 1 kHz noise is nearly gone.
     freq = np.linspace(900.0, 1100.0, 201)
-    psd = np.full_like(freq, 1e-10)
-    variance = 1e-10 * (2 * np.pi * 250e-9) ** 2 * (1100.0**3 - 900.0**3) / 3
-    expected = np.sqrt(variance * 25e3 / 500e3)
-    assert measure.noise_fF(freq, psd, 1.0, 250e-9, 1e6, 25e3) == pytest.approx(expected, rel=1e-4)
+    noise = channel(freq, 1e-10 * (K_INT * K_PRE) ** 2, 1e-10 * K_INT**2, 0.0)
+    variance = 1e-10 * (2 * np.pi * HOLD_S) ** 2 * (1100.0**3 - 900.0**3) / 3
+    assert noise.total == pytest.approx(band(variance), rel=1e-4)
+    assert noise.correlated == pytest.approx(band(2e-10 * 200), rel=1e-4)
 
 
-@pytest.mark.parametrize("freq, psd, gain, hold, band, message", [
-    ([1e3, 1e2, 1e4], [1e-16] * 3, 1e-3, 250e-9, 25e3, "rising"),
-    ([1e3, 1e4, 1e5], [1e-16, -1e-16, 1e-16], 1e-3, 250e-9, 25e3, "negative"),
-    ([1e3, 1e4, 1e5], [1e-16] * 3, 1e-3, 0.0, 25e3, "hold time"),
-    ([1e3, 1e4, 1e5], [1e-16] * 3, 1e-3, 250e-9, 600e3, "band"),
-    ([1e3, 1e4, 1e5], [1e-16] * 3, 0.0, 250e-9, 25e3, "gain"),
-    ([1e3], [1e-16], 1e-3, 250e-9, 25e3, "two frequencies"),
+def test_sign_of_the_gains_does_not_matter():
+    freq = np.logspace(3, 7, 41)
+    noise = channel(freq, 4e-15, 1e-15, 1e-16, k_int=-K_INT, k_pre=-K_PRE)
+    assert noise == channel(freq, 4e-15, 1e-15, 1e-16)
+
+
+@pytest.mark.parametrize("freq, psd, changes, message", [
+    ([1e3, 1e2, 1e4], [1e-16] * 3, {}, "rising"),
+    ([1e3, 1e4, 1e5], [1e-16, -1e-16, 1e-16], {}, "negative"),
+    ([1e3, 1e4, 1e5], [1e-16, np.nan, 1e-16], {}, "not finite"),
+    ([1e3, 1e4, 1e5], [1e-16] * 2, {}, "2 outputs"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, {"hold_s": 0.0}, "hold time"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, {"band_hz": 600e3}, "band"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, {"k_int": 0.0}, "integrator gain"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, {"k_pre": np.inf}, "preamp gain"),
+    ([1e3, 1e4, 1e5], [1e-16] * 3, {"preamp_gain": 0.0}, "X-to-preamp gain"),
+    ([1e3], [1e-16], {}, "two frequencies"),
 ])
-def test_noise_refuses_bad_input(freq, psd, gain, hold, band, message):
+@pytest.mark.parametrize("spectrum", ["hold", "clamp", "auto-zero"])
+def test_noise_refuses_bad_input(freq, psd, changes, message, spectrum):
+    good = np.full(len(freq), 1e-16)
+    spectra = {"hold": good, "clamp": good, "auto-zero": good}
+    spectra[spectrum] = np.array(psd, dtype=float)
+    arguments = dict(k_int=K_INT, k_pre=K_PRE, preamp_gain=PREAMP_GAIN, hold_s=HOLD_S,
+                     frame_rate_hz=1e6, band_hz=25e3)
+    arguments.update(changes)
     with pytest.raises(MeasurementError, match=message):
-        measure.noise_fF(freq, psd, gain, hold, 1e6, band)
+        measure.channel_noise_fF(freq, *spectra.values(), **arguments)
 
 
 def test_quadrature_sum():

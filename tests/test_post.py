@@ -95,17 +95,28 @@ def test_selftest_of_reversed_die_reports_fail(tmp_path):
 def test_noise():
     values = figures(run_post("noise", CASES / "noise"))
 
-    def referred(density, volts_per_fF):
-        # white to 10 MHz, where sin(2 pi f hold) is zero again
-        variance = density**2 * (2 * (10e6 - 1e3) + np.sin(2 * np.pi * 1e3 * cases.NOISE_HOLD_S) / (np.pi * cases.NOISE_HOLD_S))
-        return np.sqrt(variance * 25e3 / 500e3) / volts_per_fF
+    # White to 10 MHz. Referred to the input in fF/sqrt(Hz): the hold through k_int k_pre, the
+    # integrator's output through k_int and the summing nodes through the gain at X.
+    low, high = 1e3, 10e6
+    omega = 2 * np.pi * cases.NOISE_HOLD_S
+    k_x = cases.NOISE_K_INT * cases.NOISE_K_PRE / cases.NOISE_PREAMP_GAIN
+    hold = cases.NOISE_DENSITIES["hold"] / (cases.NOISE_K_INT * cases.NOISE_K_PRE)
+    clamp = cases.NOISE_DENSITIES["clamp"] / cases.NOISE_K_INT
+    auto_zero = cases.NOISE_DENSITIES["az"] / k_x
+    cross = 2 * hold * np.hypot(clamp, auto_zero) * (np.sin(omega * high) - np.sin(omega * low)) / omega
 
-    noise_int = referred(cases.NOISE_INT_DENSITY, cases.NOISE_K_INT)
-    noise_pre = referred(cases.NOISE_PRE_DENSITY, cases.NOISE_K_INT * cases.NOISE_K_PRE)
-    assert values["noise_int"] == pytest.approx(noise_int, rel=1e-4)
-    assert values["noise"] == pytest.approx(noise_pre, rel=1e-4)
+    def band(variance):
+        return np.sign(variance) * np.sqrt(abs(variance) * 25e3 / 500e3)
+
+    assert values["noise_hold"] == pytest.approx(band(hold**2 * (high - low)), rel=1e-5)
+    assert values["noise_clamp"] == pytest.approx(band(clamp**2 * (high - low)), rel=1e-5)
+    assert values["noise_az"] == pytest.approx(band(auto_zero**2 * (high - low)), rel=1e-5)
+    assert values["noise_cds"] == pytest.approx(band(cross), rel=1e-5)
+    assert values["noise_cds"] < 0
+    total = (hold**2 + clamp**2 + auto_zero**2) * (high - low) - cross
+    assert values["noise"] == pytest.approx(band(total), rel=1e-5)
     assert values["preamp_gain"] == pytest.approx(cases.NOISE_PREAMP_GAIN)
-    assert "noise_pre" not in values
+    assert "noise_int" not in values
 
 
 # REFUSALS
@@ -214,18 +225,44 @@ def test_noise_with_two_gain_rows_gives_no_figure(tmp_path):
     refused(run_post("noise", run_dir), "2 rows of numbers")
 
 
-def test_noise_without_spectrum_gives_no_figure(tmp_path):
+@pytest.mark.parametrize("name", ["hold", "clamp", "az"])
+def test_noise_without_spectrum_gives_no_figure(tmp_path, name):
     run_dir = copy_case(tmp_path, "noise")
-    (run_dir / "noise_pre.txt").unlink()
-    refused(run_post("noise", run_dir), "noise_pre.txt: no such file")
+    (run_dir / f"noise_{name}.txt").unlink()
+    refused(run_post("noise", run_dir), f"noise_{name}.txt: no such file")
 
 
-def test_noise_with_negative_density_gives_no_figure(tmp_path):
+@pytest.mark.parametrize("name", ["hold", "clamp", "az"])
+def test_noise_with_negative_density_gives_no_figure(tmp_path, name):
     run_dir = copy_case(tmp_path, "noise")
-    table = post.capture.read_table(run_dir / "noise_int.txt").columns
+    table = post.capture.read_table(run_dir / f"noise_{name}.txt").columns
     table["onoise_spectrum"][100] = -1e-9
-    cases.write_table(run_dir / "noise_int.txt", table)
+    cases.write_table(run_dir / f"noise_{name}.txt", table)
     refused(run_post("noise", run_dir), "negative noise density")
+
+
+def test_garbled_spectrum_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    path = run_dir / "noise_clamp.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e-08", "e-0S")
+    path.write_text("\n".join(lines) + "\n")
+    refused(run_post("noise", run_dir), "is not a number")
+
+
+def test_spectrum_without_density_column_gives_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    columns = post.capture.read_table(run_dir / "noise_az.txt").columns
+    cases.write_table(run_dir / "noise_az.txt", {"frequency": columns["frequency"]})
+    refused(run_post("noise", run_dir), "no column 'onoise_spectrum'")
+
+
+def test_spectra_on_other_frequencies_give_no_figure(tmp_path):
+    run_dir = copy_case(tmp_path, "noise")
+    columns = post.capture.read_table(run_dir / "noise_az.txt").columns
+    columns["frequency"] = columns["frequency"] * 1.01
+    cases.write_table(run_dir / "noise_az.txt", columns)
+    refused(run_post("noise", run_dir), "frequencies differ")
 
 
 def test_unknown_bench_and_missing_run_folder():

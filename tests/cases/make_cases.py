@@ -1,8 +1,8 @@
 """Generates the synthetic run folders that the tests of erips.post read.
 
 Each folder holds what a bench deck writes with wrdata: capture.txt in transfer,
-transfer_garbled, step, sine, offset and selftest, and noise_int.txt, noise_pre.txt and
-gains.txt in noise. The captures are piecewise linear with 1 ns edges, sampled at their
+transfer_garbled, step, sine, offset and selftest, and noise_hold.txt, noise_clamp.txt,
+noise_az.txt and gains.txt in noise. The captures are piecewise linear with 1 ns edges, sampled at their
 corners only, and every expected figure follows from the constants below. The folder tester
 holds captures for erips.tester, one test condition a file, and step_delay the run folders of
 a step-delay sweep as erips.step_delay reads them. The folder model holds parameters of the
@@ -77,10 +77,9 @@ TESTER_STUCK_MV = 1187.5
 
 # NOISE
 NOISE_FREQ_HZ = np.logspace(3, 7, 401)
-NOISE_INT_DENSITY = 60e-9  # V/sqrt(Hz), white
-NOISE_PRE_DENSITY = 400e-9
+NOISE_DENSITIES = {"hold": 300e-9, "clamp": 60e-9, "az": 20e-9}  # V/sqrt(Hz), white
 NOISE_K_INT = 2e-3  # V/fF
-NOISE_K_PRE = 4.0
+NOISE_K_PRE = 3.0
 NOISE_PREAMP_GAIN = 3.99
 NOISE_HOLD_S = 250e-9
 
@@ -354,8 +353,8 @@ def write_all(root):
     write_table(root / "offset" / "capture.txt", synth_capture(*offset_frames()))
     write_table(root / "selftest" / "capture.txt",
                 synth_capture(*selftest_frames(), test_rise_s=edge_start_s(SELFTEST_RISE_EDGE) - 5e-9))
-    write_table(root / "noise" / "noise_int.txt", noise_table(NOISE_INT_DENSITY))
-    write_table(root / "noise" / "noise_pre.txt", noise_table(NOISE_PRE_DENSITY))
+    for name, density in NOISE_DENSITIES.items():
+        write_table(root / "noise" / f"noise_{name}.txt", noise_table(density))
     write_table(root / "noise" / "gains.txt",
                 {"k_int": [NOISE_K_INT], "k_pre": [NOISE_K_PRE], "hold": [NOISE_HOLD_S],
                  "preamp_gain": [NOISE_PREAMP_GAIN]})
