@@ -281,13 +281,14 @@ def channel_noise_fF(freq_hz, hold_v2_hz, clamp_v2_hz, auto_zero_v2_hz, k_int, k
     the end of SN2, less the error stored at the end of SN1. The stored error is the integrator's
     output, frozen with C_H when the X clamp opens and taken by the auto-zero 2 ns later (the
     clamp's own kT/C at X is in both and cancels), and the preamp's summing nodes, frozen when the
-    auto-zero opens. Each spectrum is one-sided in V^2/Hz on the one frequency grid, and a frozen
+    auto-zero opens. Both SN1 spectra come from .noise with X still clamped, which keeps them
+    independent. Each spectrum is one-sided in V^2/Hz on the one frequency grid, and a frozen
     sample holds its whole power.
 
     The hold spectrum is referred through k_int k_pre, the integrator's output through k_int
-    and the summing nodes through the gain at X, k_int k_pre / preamp_gain. Their true weight
-    against X is (C_H + Cx) / (C_H + Cin2 + Cx) + Cp / Cin2, about 0.8 plus the OTA's input and
-    wiring capacitance over Cin2, and is taken as 1.
+    and the summing nodes through the gain at X, k_int k_pre / preamp_gain. The summing nodes'
+    true weight against X is (C_H + Cx) / (C_H + Cin2 + Cx) + Cp / Cin2, about 0.8 plus the
+    OTA's input and wiring capacitance over Cin2. It is taken as 1.
 
     CDS subtracts the SN1 sample s1 from the SN2 sample s2, so with both in fF^2/Hz the variance
     is the integral of s1 + s2 - 2 sqrt(s1 s2) cos(2 pi f hold_s). That treats each source that
