@@ -1,12 +1,12 @@
-ERIPS cost: the whole channel at rest, simulator counts after the wake-up and after four frames
+ERIPS cost: the whole channel at rest, simulator counts at the first measured frame and after four more
 .include fixture.sp
 
 VDCAP dcap 0 0
 
 .control
 save v(outp) v(outn)
-stop when time = 3.625u
-tran 5n 7.625u 0 20n
+stop when time = 2.0u
+tran 5n 6.0u 0 20n
 rusage traniter accept rejected trantime
 resume
 rusage traniter accept rejected trantime

@@ -4,7 +4,7 @@ ERIPS step: power-up, reset, then full-scale steps through the whole channel
 * START-UP TIME
 * RST_N is held 1.6 us after the supplies are up, as the datasheet asks when the first frame is
 * used. With 0.6 us the first frame at ss_hot still saw the common-mode loops settling.
-.param trst=2.6u t0=2.625u
+.param tramp=1u trst=2.6u t0=2.625u
 
 * DISPLACEMENT
 * Frames 0 to 3 alternate between +100 and -100 fF, frames 4 to 6 hold +100 fF.
@@ -13,7 +13,7 @@ VDCAP dcap 0 pwl(0 1 3.645u 1 3.646u -1 4.645u -1 4.646u 1 5.645u 1 5.646u -1 6.
 
 .control
 save v(clk) v(rst_n) v(outp) v(outn) v(dcap) v(xchip.vcm)
-tran 5n 10.4u 0 20n
+tran 5n 9.9u 0 20n
 
 * VCM WHEN THE X CLAMP OPENS
 * Highest less lowest over the seven frames of the figure, 10 ns before each SN2 begins.

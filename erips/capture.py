@@ -6,7 +6,7 @@ import numpy as np
 
 FF_PER_VOLT = 100.0  # v(dcap) scale of the bench sensor
 TICKS_PER_FRAME = 4
-OUTPUT_LEAD_S = 10e-9  # output sampled this long before e(4n+7)
+OUTPUT_LEAD_S = 10e-9  # output sampled this long before e(4n+5), 240 ns after the hold edge
 PATTERN_HALF_FRAMES = 8
 MIN_LOGIC_SWING_V = 0.5
 HYSTERESIS = 0.1  # of the swing, either side of the midpoint
@@ -165,7 +165,7 @@ class Frames:
 
 
 def output_sample_s(edges_s, frame):
-    return edges_s[TICKS_PER_FRAME * frame + 7] - OUTPUT_LEAD_S
+    return edges_s[TICKS_PER_FRAME * frame + 5] - OUTPUT_LEAD_S
 
 
 def input_sample_s(edges_s, frame):
@@ -177,9 +177,9 @@ def frames(table):
     """Input and output of every frame whose output sample lies inside the capture."""
     time = time_s(table)
     edges = clock_edges_s(table)
-    count = max(0, (len(edges) - 8) // TICKS_PER_FRAME + 1)
+    count = max(0, (len(edges) - 6) // TICKS_PER_FRAME + 1)
     if count == 0:
-        raise CaptureError(f"{table.path}: no complete frame ({len(edges)} CLK edges from e0, 8 needed)")
+        raise CaptureError(f"{table.path}: no complete frame ({len(edges)} CLK edges from e0, 6 needed)")
 
     frame = np.arange(count)
     sample = output_sample_s(edges, frame)

@@ -166,8 +166,9 @@ def noise(run_dir):
 def cost(run_dir):
     """Simulator counts a frame, from the two rusage reports of the cost deck.
 
-    The first report is taken at the end of the wake-up, the second after the frames, so
-    their difference belongs to the frames alone.
+    The first report is taken at the start of the first measured frame, after the wake-up and
+    the discarded frame 0, the second after the frames, so their difference belongs to the
+    frames alone.
     """
     log = run_dir / "run.log"
     try:

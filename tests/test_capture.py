@@ -20,8 +20,8 @@ def write(tmp_path, columns, name="capture.txt"):
     return path
 
 
-def cut_before_last_edge(columns):
-    keep = columns["time"] < columns["time"][-1] - TICK_S / 2 - 1e-9
+def cut_before_last_edge(columns, ticks=1):
+    keep = columns["time"] < columns["time"][-1] - (ticks - 0.5) * TICK_S - 1e-9
     return {name: values[keep] for name, values in columns.items()}
 
 
@@ -146,20 +146,22 @@ def test_frame_timing_with_mid_tick_release(tmp_path):
     assert np.flatnonzero(np.diff(frames.out_mV) > 100)[0] + 1 == 5
 
     e0_s = clock_crossing_s(3)
-    expected_s = [e0_s + (4 * n + 7) * TICK_S - 10e-9 for n in range(9)]
+    expected_s = [e0_s + (4 * n + 5) * TICK_S - 10e-9 for n in range(9)]
     assert frames.sample_s == pytest.approx(expected_s, abs=1e-12)
     assert frames.frame_rate_hz == pytest.approx(1e6, rel=1e-9)
 
 
-def test_only_frames_sampled_inside_capture(tmp_path):
-    columns = cut_before_last_edge(cases.synth_capture(*unique_frames(5)))
+@pytest.mark.parametrize("ticks, count", [(2, 5), (3, 4)])
+def test_only_frames_sampled_inside_capture(tmp_path, ticks, count):
+    # The last frame's sample needs e(4n+5), which a cut of three ticks removes.
+    columns = cut_before_last_edge(cases.synth_capture(*unique_frames(5)), ticks)
     frames = capture.read_frames(write(tmp_path, columns))
-    assert len(frames) == 4
-    assert frames.out_mV == pytest.approx(unique_frames(5)[1][:4], abs=1e-6)
+    assert len(frames) == count
+    assert frames.out_mV == pytest.approx(unique_frames(5)[1][:count], abs=1e-6)
 
 
 def test_too_few_edges_fails(tmp_path):
-    columns = cut_before_last_edge(cases.synth_capture(*unique_frames(1)))
+    columns = cut_before_last_edge(cases.synth_capture(*unique_frames(1)), 3)
     with pytest.raises(CaptureError, match="no complete frame"):
         capture.read_frames(write(tmp_path, columns))
 
