@@ -7,6 +7,7 @@ import numpy as np
 FF_PER_VOLT = 100.0  # v(dcap) scale of the bench sensor
 TICKS_PER_FRAME = 4
 OUTPUT_LEAD_S = 10e-9  # output sampled this long before e(4n+5), 240 ns after the hold edge
+HOLD_SETTLE_S = 50e-9  # settling read this long after the hold edge
 PATTERN_HALF_FRAMES = 8
 MIN_LOGIC_SWING_V = 0.5
 HYSTERESIS = 0.1  # of the swing, either side of the midpoint
@@ -190,6 +191,37 @@ def frames(table):
 
 def read_frames(path):
     return frames(read_table(path))
+
+
+# HELD OUTPUT
+
+@dataclass(frozen=True)
+class HeldOutput:
+    common_mode_V: np.ndarray  # at each frame's sample
+    settling_mV: np.ndarray  # 50 ns after the hold edge, less the sample
+    droop_mV: np.ndarray  # 10 ns before the next SN2, less the sample; frames whose end is captured
+
+
+def held_output(table, frames, settle_s=HOLD_SETTLE_S):
+    """Common mode, settling after the hold edge and droop of each frame's held output.
+
+    The hold edge is taken as e(4n+4), where SN2 ends; the track switch opens a few ns later.
+    """
+    time = time_s(table)
+    edges = frames.edges_s
+    positive, negative = table["v(outp)"], table["v(outn)"]
+
+    def differential_mV(at_s):
+        return 1e3 * (np.interp(at_s, time, positive) - np.interp(at_s, time, negative))
+
+    frame = np.arange(len(frames))
+    common = (np.interp(frames.sample_s, time, positive) + np.interp(frames.sample_s, time, negative)) / 2
+    settling = differential_mV(edges[TICKS_PER_FRAME * frame + 4] + settle_s) - frames.out_mV
+
+    ends = TICKS_PER_FRAME * frame + 7
+    whole = frame[(ends < len(edges)) & (edges[np.minimum(ends, len(edges) - 1)] - OUTPUT_LEAD_S <= time[-1])]
+    droop = differential_mV(edges[TICKS_PER_FRAME * whole + 7] - OUTPUT_LEAD_S) - frames.out_mV[whole]
+    return HeldOutput(common, settling, droop)
 
 
 # TEST PATTERN

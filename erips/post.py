@@ -86,12 +86,26 @@ def single_row(path):
 
 # BENCHES
 
+def held_figures(table, frames):
+    """Output common mode of the last frame, and the largest settling error and droop after it."""
+    held = capture.held_output(table, frames)
+    kept = slice(DISCARDED_FRAMES, None)
+    droop = held.droop_mV[DISCARDED_FRAMES:] if len(held.droop_mV) > DISCARDED_FRAMES else held.droop_mV[:0]
+    if not len(droop):
+        raise CaptureError("no measured frame with its whole hold in the capture")
+    return {
+        "out_cm": held.common_mode_V[-1],
+        "hold_settling": np.max(np.abs(held.settling_mV[kept])),
+        "droop": np.max(np.abs(droop)),
+    }
+
+
 @bench("transfer")
 def transfer(run_dir):
-    _, frames = capture_frames(run_dir)
+    table, frames = capture_frames(run_dir)
     dc, out = full_scale_staircase(frames)
     gain, inl = measure.gain_and_inl(dc, out)
-    return {"gain": gain, "inl": inl, "points": len(dc)}
+    return {"gain": gain, "inl": inl, "points": len(dc)} | held_figures(table, frames)
 
 
 @bench("step")

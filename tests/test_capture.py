@@ -219,3 +219,34 @@ def test_test_never_raised_fails(tmp_path):
     table = capture.read_table(write(tmp_path, columns))
     with pytest.raises(CaptureError, match="never swings"):
         capture.pattern_halves_mV(table, capture.frames(table))
+
+
+# HELD OUTPUT
+
+def test_held_output_of_a_clean_hold(tmp_path):
+    table = capture.read_table(write(tmp_path, cases.synth_capture(*unique_frames(6))))
+    held = capture.held_output(table, capture.frames(table))
+    assert held.common_mode_V == pytest.approx(np.full(6, cases.OUTPUT_CM_V), abs=1e-9)
+    assert held.settling_mV == pytest.approx(np.zeros(6), abs=1e-9)
+    assert held.droop_mV == pytest.approx(np.zeros(6), abs=1e-9)
+
+
+@pytest.mark.parametrize("slope_V_per_s", [2e3, -2e3])
+def test_held_output_droop_and_settling_keep_sign_and_scale(tmp_path, slope_V_per_s):
+    # OUTP alone rising at 2 mV/us: 1 mV over the 500 ns from the sample to the next SN2, and
+    # -0.38 mV from 50 ns after the hold edge back to the sample, 190 ns later.
+    columns = cases.synth_capture(*unique_frames(6))
+    columns["v(outp)"] = columns["v(outp)"] + slope_V_per_s * columns["time"]
+    table = capture.read_table(write(tmp_path, columns))
+    held = capture.held_output(table, capture.frames(table))
+    sign = np.sign(slope_V_per_s)
+    assert held.droop_mV == pytest.approx(np.full(6, sign * 1.0), abs=1e-6)
+    assert held.settling_mV == pytest.approx(np.full(6, sign * -0.38), abs=1e-6)
+
+
+def test_held_output_droop_only_where_the_hold_is_captured(tmp_path):
+    columns = cut_before_last_edge(cases.synth_capture(*unique_frames(5)), 2)
+    table = capture.read_table(write(tmp_path, columns))
+    held = capture.held_output(table, capture.frames(table))
+    assert len(held.common_mode_V) == 5
+    assert len(held.droop_mV) == 4
