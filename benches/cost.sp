@@ -5,8 +5,8 @@ VDCAP dcap 0 0
 
 .control
 save v(outp) v(outn)
-stop when time = 2.0u
-tran 5n 6.0u 0 20n
+stop when time = 2.125u
+tran 5n 6.125u 0 20n
 rusage traniter accept rejected trantime
 resume
 rusage traniter accept rejected trantime

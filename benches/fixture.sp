@@ -2,11 +2,11 @@
 * Every bench powers up from 0 V, because the channel has no well-defined DC operating point
 * (its switched-capacitor nodes float) and ngspice's fallback leaves latches undecided.
 * RST_N is released at trst, just before the CLK edge at t0, so that edge begins tick 0.
-* Benches that do not judge the wake-up ramp the supplies in 0.2 us and release RST_N 0.775 us
+* Benches that do not judge the wake-up ramp the supplies in 0.2 us and release RST_N 0.9 us
 * later. Frame 0 is discarded, and the output common mode then stands as close to settled in
 * frame 1 as it did after the 1 us ramp and 1.6 us reset that the step bench keeps.
 .param vdd=3.3 vddl=1.2 tramp=0.2u
-.param tclk=250n t0=1.0u trst=0.975u ttest=50n testhigh=0
+.param tclk=250n t0=1.125u trst=1.1u ttest=50n testhigh=0
 .param cstp=5p cstn=5p
 
 * SUPPLIES

@@ -6,7 +6,7 @@ VDCAP dcap 0 0
 
 .control
 save v(clk) v(rst_n) v(test) v(outp) v(outn) v(dcap)
-tran 5n 18.275u 0 20n
+tran 5n 18.4u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(rst_n) v(test) v(outp) v(outn) v(dcap)
