@@ -13,7 +13,7 @@ VDCAP dcap 0 pwl(0 1 3.645u 1 3.646u -1 4.645u -1 4.646u 1 5.645u 1 5.646u -1 6.
 
 .control
 save v(clk) v(rst_n) v(outp) v(outn) v(dcap) v(xchip.vcm)
-tran 5n 9.4u 0 20n
+tran 5n 9.9u 0 20n
 
 * VCM WHEN THE X CLAMP OPENS
 * Highest less lowest over the seven frames of the figure, 10 ns before each SN2 begins.

@@ -55,6 +55,38 @@ Pins
      - VDDL
      - test-mode request
 
+Sensor and reference
+--------------------
+
+The sensor change dC is the change of each sense capacitor, C1 = 1 pF + dC and C2 = 1 pF - dC,
+so C1 - C2 is 2 dC and 100 fF is 1 um of travel at 100 fF/um. Full scale is dC from -100 to
++100 fF, which the nominal gain of 6.0 mV/fF turns into a span of 1.2 V differential. The
+figures of this datasheet hold for the sensor and reference below, which are the benches'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Benches
+     - Limit
+   * - Sense capacitors C1, C2
+     - 1 pF each at rest, rotor on ROT, stators on STP and STN
+     - dC within +-100 fF
+   * - Stator parasitics to VSS
+     - 5.0 pF on each stator
+     - equal within 0.5 pF (see Stator mismatch)
+   * - VSENSE
+     - 1.5 V through 10 ohm, 100 nF of decoupling with 0.1 ohm of ESR
+     - 1.5 V within 3%
+   * - VSENSE current
+     - 6.5 uA average at tt, in charge packets at each ROT and REF edge
+     -
+
+The gain is proportional to VSENSE, so its tolerance enters the gain one to one. The slow and
+fast corners leave 3.4% and 4.1% between their gains and the specification's limits of 5.28
+and 6.72 mV/fF, so VSENSE must hold 1.5 V within 3%. The charge of a frame (about 6.5 pC)
+moves the 100 nF of decoupling by about 65 uV, which is 0.004% of the gain.
+
 Timing
 ------
 
@@ -87,24 +119,70 @@ half of CLK until then.
 
 The output of frame n is valid from the start of frame n+1 to the start of the SN2 tick of
 frame n+1 (edges 4n+4 to 4n+7 counted from tick 0). The benches sample it 10 ns before edge
-4n+7.
+4n+5, 240 ns after the hold edge.
 
-Wake-up
--------
+CLK was simulated at 4.000 MHz only, with a 50% duty cycle and 1 ns edges. Every switch edge of
+a phase change follows a rising CLK edge through the switch driver's own delay chain, so the
+gaps between edges do not depend on the clock. The duty cycle sets the width of the CMFB
+refresh (the low half of CLK in tick 0, 125 ns in the benches). Other frequencies and duty
+cycles were not simulated.
 
-CLK should run from power-up. For the first frame after the release to be valid, RST_N must be
-held 1.6 us after the supplies are up with CLK running. The step bench does so (release 2.6 us
-after the start of a 1 us supply ramp) and its first sample lies within 0.0083% of the span of
-its settled value at ss_hot (step, whole run of 6807e31, extracted). RST_N may also be released 0.6 us
-after the supplies are up if the first frame is discarded: at ss_hot that first frame is lost
-while the common-mode loops settle (design notes), and from the second frame on the samples
-settle as above. The other channel benches release RST_N this early and discard their first
-frame.
+Output
+------
+
+OUTP and OUTN are PMOS source followers, each driving up to 5 pF. The output common mode sits
+about a source-gate voltage above the preamp's output common mode and moves with the corner.
+The figures below are from the transfer bench at frame 5 after the release, 50 fF steps between
+frames.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Output common mode
+     - 2.006
+     - 1.879
+     - 1.982
+     - 2.102
+     - V
+   * - Settling 50 ns after the hold edge, largest error
+     - 0.0003
+     - 0.006
+     - 
+     - 0.0006
+     - mV
+   * - Droop from the sample to 10 ns before the next SN2, largest
+     - 0.00001
+     - 0.0016
+     - 
+     - 0.0002
+     - mV
+
+Power-up and wake-up
+--------------------
+
+CLK must run from power-up and RST_N must be low while the supplies ramp. The sequencer's
+registers are defined only once a CLK edge has reached them with RST_N low, and until then the
+switch driver's inputs sit low. VSENSE may be on before the supplies, as a board reference is.
+
+The first frame after the release is valid if RST_N is held 1.6 us after the supplies are up.
+The step bench does so, after a 1 us ramp of VDD and VDDL together, and its first sample lies
+within 0.0083% of the span of its settled value at ss_hot (step, whole run of 6807e31,
+extracted). RST_N may be released 0.9 us after the supplies are up if frame 0 is discarded. The
+other channel benches do so, after a 0.2 us ramp, and from frame 1 on their samples lie within
+the step bench's error of the settled ones. Other supply orders and ramps were not simulated.
 
 The output common mode settles more slowly than the differential output, by about half its
-error a frame, and is within 10 mV of its final value from the fifth frame after the release
-(step bench, tt). VCM holds within 0.06 mV at every X clamp opening at every corner (step,
-whole run of 6807e31).
+error a frame, whatever the length of reset, because the CMFB holds a common mode in reset
+that lies about 100 mV below the one it reaches in running frames (preamp output at tt). It is
+within 10 mV of its final value from the fifth frame after the release (transfer bench, tt).
+The differential output does not see it. VCM holds within 0.06 mV at every X clamp opening at
+every corner (step, whole run of 6807e31).
 
 Test mode
 ---------
@@ -117,8 +195,8 @@ starts with frame n0, the first frame with 4 n0 > j + 1: eight frames at +50 fF,
 2 or 3 of a frame leaves one more test frame after it.
 
 The tester takes one sample a frame, averages the last four samples of each half and judges
-the die by the difference of the two levels (gain: 600 mV within 8%, 552 to 648 mV) and by
-their mean referred to the input through that gain (offset within plus and minus 8 fF). A
+the die by the difference of the two levels (test gain: 600 mV within 8%, 552 to 648 mV) and by
+their mean referred to the input through that gain (test offset within plus and minus 8 fF). A
 level is never judged alone, because a die inside the offset limit can put one level outside
 its own 8% window.
 
@@ -131,13 +209,68 @@ Two halves whose levels differ by 39.8 mV or less are reported as a stuck output
 negative difference beyond that as swapped levels.
 
 The procedure takes one capture file for each test condition, for example
-``python3 -m erips.tester tt.txt vdd_low.txt vdd_high.txt``. It prints the levels, gain, offset
-and verdict of each capture with its file name, then one overall line. The die passes only if
+``python3 -m erips.tester tt.txt vdd_low.txt vdd_high.txt``. It prints the levels, test gain,
+test offset and verdict of each capture with its file name, then one overall line. The die passes only if
 every capture passes, and the overall line names the worst capture and why. A capture that is
 missing, empty or unreadable fails the die and is named.
 
+What the test screens
+~~~~~~~~~~~~~~~~~~~~~
+
+The test charge comes from Ctest, which is drawn in the same cmim array as Cint and follows its
+corner, so the test gain stays near 5.91 mV/fF at every corner (model bench, Gt), while the
+sensor gain follows 1/Cint and runs from 5.46 to 6.45 mV/fF. The test therefore screens:
+
+- the chain from the summing nodes to the outputs (integrator, CDS, preamp, sample-and-hold,
+  followers), with its gain against Ctest over Cint;
+- outputs stuck, swapped, unsettled or oscillating;
+- the offset of that chain, with the test drives and not the rotor and reference drives.
+
+It does not screen the sensor gain, which rests on Cint's absolute value and on VSENSE and is
+not trimmed on chip, so the system calibrates it with the sensor. With ROT and REF still, it
+sees neither the offset that a sensor with unequal stators makes (Stator mismatch) nor the
+charge of the reference pair or of the aligner's drive.
+
 Characteristics
 ---------------
+
+Each corner pairs an end of the specification's supply and temperature ranges with the kit's
+process corners for MOS, resistors and capacitors (cmim 1.1 times typical at wcs, 0.9 times at
+bcs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD
+     - VDDL
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - worst case (wcs)
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - worst case (wcs)
+   * - ff_cold
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - -40 C
+     - best case (bcs)
 
 Simulations of the whole channel with the integrator as extracted from its layout (mirrored
 and shielded routing, Cint 1.52 pF, Ctest 47.3 fF) and the other blocks on their schematics,
