@@ -1096,3 +1096,33 @@ noise bench, which now runs at every corner for row ``preamp_gain``, 24 s. A two
 would need about 4.1 hours, over CI's two hours, so ``ci_time`` stays open with this figure.
 The lever is still the channel frame (1,528 accepted time points at tt against 1,000 aimed
 at), and the model's front end, which is nine such frames.
+
+A third of the CPU
+------------------
+
+- **Wake-up.** The channel benches that do not judge the wake-up now ramp the supplies in
+  0.2 us and release RST_N 0.9 us later, and discard frame 0 (scratch decks, tt, extracted).
+  The time points to the first measured frame fell from 4,018 to 3,721 at tt. Shorter resets
+  (release 0.4 us after the ramp, 2,643 points) left the output common mode of frame 1 further
+  from settled (1.912 V against 1.957 V at tt), because the CMFB holds a common mode in reset
+  about 100 mV below the one it reaches in running frames and then settles by half a frame.
+  Without the refresh in reset the wake-up took 1,115 points to t0, but the refresh in reset
+  stays as the plan asks. Frame 1's common mode is now 1.973 V at tt, 1.830 V at ss_hot (was
+  1.816 V), 1.952 V at ss_cold and 2.063 V at ff_cold (equal to before).
+- **Output sample.** The benches sample the held output 10 ns before e(4n+5), 240 ns after the
+  hold edge, not before e(4n+7). At tt and ss_hot the two samples differed by 1 uV or less,
+  and every channel run ends 0.5 us earlier.
+- **Switch driver.** Starved-inverter delays in place of the rppd and cmim lines, and 210 MOS
+  in place of 319. make cost at tt went from 1,527.8 to 1,159.2 accepted and from 563.8 to
+  443.5 rejected points a frame, and from 23.7 to 18.9 s of CPU a frame (old fixture). The
+  smallest edge gap is 2.47 ns at ff_cold and 2.445 ns at the crossings. The transfer gain at
+  tt moved from 5.91135 to 5.91087 mV/fF, which is 0.008% and more than the step error of
+  0.0016% at tt; at ss_hot it moved by 0.002%. The step-delay patches do not apply to it yet.
+- **Tolerances.** With chgtol of 1e-12 or 1e-13 a Newton iteration ends in NaN during the
+  supply ramp or a phase change, and ngspice restarts from that iterate, so no smaller step
+  recovers. vsense is only the first node solved, not the cause. chgtol of 1e-13 cut a frame
+  at tt to 828 accepted points and 10.9 s of CPU but stopped transfer at ff_cold at 2.758 us,
+  so the default stays.
+- **Whole CI.** The .ci/run of commit 1baf622 on a clean clone took 16 min 36 s on 8 cores and
+  6,610 s of user CPU, and failed only model_agreement (the model's channel staircase kept the
+  old frame times, fixed after the run and not rerun).
