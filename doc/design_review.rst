@@ -345,3 +345,62 @@ the loop margins on the extracted integrator.
      - ``logic`` bench with TEST edges in every tick, near both CLK edges and through reset
        (110,574 checks, no failure); the bench's rule set wrong in copies gave failures on the
        correct RTL (design notes, 'Sequencer's testbench and reset test').
+
+Review of the built specification
+---------------------------------
+
+The landing that built the model, the logic and the datasheet was read again as a designer, a
+verification engineer and an integrating customer would, and the plan's sections on simulation
+cost and the chopper mode had their own review. The rows below are those taken so far. R5-1 to
+R5-4 are open: their fix is on a branch whose model bench does not yet run with the reworked
+switch driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1 to R5-4
+     - The model's parameters come from nearly the whole channel, so its agreement row tests
+       nothing; the agreement reads a noise sample; the model-moving fault is caught on a
+       figure the model never reads; the long records follow from three numbers.
+     - the model row tests nothing it should
+     - Open. Block benches without the switch driver, agreement without noise, k_pre on its own
+       short bench and curve tables are built on a branch, not yet merged.
+     - none yet (listed in signoff/pending under ``ci_time``)
+   * - R5-5
+     - The noise estimate left out the noise frozen when the X clamp, the auto-zero and the
+       hold switches open.
+     - estimate low
+     - .noise in the SN2 configuration at the hold capacitors and in the SN1 configuration at
+       the integrator's output and the preamp's summing nodes, each referred through its block
+       gain and combined as a CDS difference. The X clamp's own kT/C is in both samples and
+       cancels. At ss_hot the estimate rose from 0.034 to 0.045 fF.
+     - ``noise`` bench, which prints each term; pytest (tests/test_measure.py, test_post.py)
+   * - R5-9
+     - The production test measures the test gain, which follows Ctest over Cint, and sees
+       neither the stator offset nor the drive charge, yet was called the die's gain.
+     - customer misled
+     - The tester prints test_gain and test_offset; the datasheet says what the test screens
+       and what it does not.
+     - pytest (tests/test_tester.py); datasheet, 'What the test screens'
+   * - R5-10
+     - The datasheet lacked the interface an integrator designs against.
+     - blocks integration
+     - Sections on the sensor and VSENSE, the output (common mode, settling after the hold
+       edge, droop), power-up, CLK and the corners; the transfer post prints the output
+       figures and the power bench the VSENSE current.
+     - transfer and power benches in the whole run; datasheet
+   * - R5-11, RC-4
+     - The whole CI took 29,732 s of CPU on the machine that landed it; a 2-core machine needs
+       about 4.1 hours.
+     - CI time
+     - A shorter wake-up, the output sampled 240 ns after the hold edge, and a switch driver of
+       210 MOS (1,159 accepted time points a frame at tt, was 1,528). Looser chgtol stops at
+       ff_cold and is not taken.
+     - ``make cost``; the whole ``.ci/run`` wall time and CPU in the design notes ('A third of
+       the CPU')
